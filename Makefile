@@ -1,0 +1,56 @@
+# Plavix build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory'
+
+comma := ,
+
+CELLS := active_inductor cross_pair varactor reference band_dac buffer divider
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+CONFIG := signoff/plavix.toml
+CORNERS := tt ss_hot ss_cold ff_cold
+
+.PHONY: all netlists test unit signoff typical plan divider-sweep clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a subcircuit
+# xschem writes the top-level .subckt and .ends commented out, so they are restored here.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem/raw $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/raw/$*.spice > $@
+
+# Measure tests, then the whole sign-off
+test: unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+# Only SIGNOFF PASS is signed off; OPEN passes here while every failure is in signoff/pending
+signoff: netlists
+	@mkdir -p build
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@echo "signoff/pending:"; cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off did not end in PASS or OPEN"; exit 1; }
+
+# Whole circuit at the typical corner: frequency, divide ratio and power
+typical: netlists
+	signoff sim $(CONFIG) whole --corner tt --samples 0 -j 4 --out build/typical
+
+# First-cut frequency plan: codes 0, 1, 14 and 15 at three vctrl points and every corner
+plan: netlists
+	signoff sim $(CONFIG) band --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 -j 6 \
+	  --at code=0,1,14,15 --at vctrl_frac=0,0.5,1 --out build/plan
+
+# Divider over frequency at ss_cold
+divider-sweep: netlists
+	signoff sim $(CONFIG) divider --corner ss_cold -j 4 --at fin=0.4e9,1.8e9,2.2e9,2.6e9 --out build/divider
+
+clean:
+	rm -rf build

@@ -1,0 +1,375 @@
+# Plavix waveform measures
+
+import math
+import os
+import sys
+
+import numpy as np
+
+WINDOW_NS = 5.0
+GAP_NS = 10.0
+HOLD_RATIO = 0.98
+MIN_ENVELOPE_V = 0.1
+MIN_SETTLED_SWING_V = 0.3
+SETTLE_FRACTION = 0.9
+RATIO_SPAN_NS = 40.0
+ENABLE_NS = 2.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no column names")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a sample is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    names = [name.lower() for name in header]
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def column(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise MeasureError(f"no column {name} (have {', '.join(sorted(waves))})")
+    return waves[key]
+
+
+def envelope(time, signal, start, stop):
+    """Half the peak-to-peak value between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"fewer than 4 samples between {start:.3e} and {stop:.3e} s")
+    part = signal[inside]
+    return (part.max() - part.min()) / 2.0
+
+
+def crossings(time, signal, level, start=None, stop=None):
+    """Interpolated times of rising crossings of level."""
+    above = signal >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if start is not None:
+        times = times[times >= start]
+    if stop is not None:
+        times = times[times <= stop]
+    return times
+
+
+def frequency(times):
+    if len(times) < 3:
+        raise MeasureError(f"only {len(times)} rising edges")
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+def oscillation(time, signal):
+    """Envelope now and 10 ns earlier; a value only when the oscillation holds (DR7)."""
+    stop = time[-1]
+    now = envelope(time, signal, stop - WINDOW_NS * 1e-9, stop)
+    before = envelope(time, signal, stop - (WINDOW_NS + GAP_NS) * 1e-9, stop - GAP_NS * 1e-9)
+    holds = now >= MIN_ENVELOPE_V and now >= HOLD_RATIO * before
+    return holds, now, before
+
+
+def oscillation_frequency(time, signal, span_ns=10.0):
+    holds, now, before = oscillation(time, signal)
+    if not holds:
+        return None, now, before
+    stop = time[-1]
+    edges = crossings(time, signal, 0.0, start=stop - span_ns * 1e-9)
+    return frequency(edges), now, before
+
+
+def division_ratio(time, signal, divided, vdd, span_ns):
+    """VCO frequency over divider frequency, both over the same closing span."""
+    stop = time[-1]
+    start = stop - span_ns * 1e-9
+    slow = crossings(time, divided, vdd / 2.0, start=start)
+    if len(slow) < 3:
+        raise MeasureError(f"only {len(slow)} divider edges in the last {span_ns} ns")
+    if divided[time >= start].min() > 0.2 * vdd or divided[time >= start].max() < 0.8 * vdd:
+        raise MeasureError("divider output does not swing rail to rail")
+    fast = crossings(time, signal, 0.0, start=slow[0], stop=slow[-1])
+    return frequency(fast) / frequency(slow)
+
+
+def settle_time(time, signal, enable_time):
+    """Enable to 90% of the final envelope, which must be settled and at least 300 mV."""
+    holds, final, before = oscillation(time, signal)
+    if not holds or final < MIN_SETTLED_SWING_V or final > before / HOLD_RATIO:
+        return None, final
+    peaks = cycle_peaks(time, signal)
+    below = peaks[1] < SETTLE_FRACTION * final
+    later = peaks[0] > enable_time
+    if not np.any(later):
+        return None, final
+    last_below = np.nonzero(below & later)[0]
+    if len(last_below) == 0:
+        settled = peaks[0][later][0]
+    else:
+        following = last_below[-1] + 1
+        if following >= len(peaks[0]):
+            return None, final
+        settled = peaks[0][following]
+    return settled - enable_time, final
+
+
+def cycle_peaks(time, signal):
+    """Time and magnitude of the largest |signal| between successive zero crossings."""
+    sign = signal >= 0
+    # Partial half cycles at either end of the run are left out
+    bounds = np.nonzero(sign[:-1] != sign[1:])[0] + 1
+    peak_times, peak_values = [], []
+    for left, right in zip(bounds[:-1], bounds[1:]):
+        if right - left < 1:
+            continue
+        part = np.abs(signal[left:right])
+        index = left + int(np.argmax(part))
+        peak_times.append(time[index])
+        peak_values.append(abs(signal[index]))
+    return np.array(peak_times), np.array(peak_values)
+
+
+def growth_rate(time, signal, low=0.001, high=0.3):
+    """Envelope growth in 1/s between 0.1% and 30% of the final envelope, before it limits."""
+    _, final, _ = oscillation(time, signal)
+    peaks_t, peaks_v = cycle_peaks(time, signal)
+    pick = (peaks_v > low * final) & (peaks_v < high * final)
+    if np.count_nonzero(pick) < 4:
+        return None
+    slope, _ = np.polyfit(peaks_t[pick], np.log(peaks_v[pick]), 1)
+    return slope
+
+
+def first_reach(time, signal, fraction, start):
+    """First time after start at which signal reaches fraction of its final value and stays."""
+    final = signal[-1]
+    if abs(final) < 1e-12:
+        return None
+    level = fraction * final
+    after = time >= start
+    short = after & ((signal < level) if final > 0 else (signal > level))
+    if not np.any(after):
+        return None
+    index = np.nonzero(short)[0]
+    if len(index) == 0:
+        return time[after][0]
+    if index[-1] + 1 >= len(time):
+        return None
+    return time[index[-1] + 1]
+
+
+def band_pair(low_lo, low_hi, high_lo, high_hi):
+    """Span of the narrower band over its centre, and overlap over the lower band's width, in %."""
+    for name, value in (("band low end", low_lo), ("band high end", low_hi),
+                        ("next band low end", high_lo), ("next band high end", high_hi)):
+        if value is None or not value > 0:
+            raise MeasureError(f"{name} has no frequency")
+    if low_hi <= low_lo or high_hi <= high_lo:
+        raise MeasureError("a band does not rise with vctrl")
+    spans = [(hi - lo) / ((hi + lo) / 2.0) * 100.0 for lo, hi in ((low_lo, low_hi), (high_lo, high_hi))]
+    overlap = (low_hi - high_lo) / (low_hi - low_lo) * 100.0
+    return min(spans), overlap
+
+
+def integrate(values, time):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2.0)
+
+
+def say(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def run_dir():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def vdd_value(waves):
+    if "vdd" in waves:
+        return float(np.median(waves["vdd"]))
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("no vdd column and no SIGNOFF_VDD")
+    return float(value)
+
+
+def measure_whole(folder):
+    waves = read_waves(os.path.join(folder, "whole.txt"))
+    time = column(waves, "time")
+    out = column(waves, "v(outp)") - column(waves, "v(outn)")
+    vdd = vdd_value(waves)
+    f, now, before = oscillation_frequency(time, out)
+    say("swing_last_mv", now * 1e3)
+    say("swing_before_mv", before * 1e3)
+    if f is None:
+        print("whole: the output does not hold its oscillation; no frequency, ratio or power")
+        return
+    say("f_mhz", f / 1e6)
+    span = RATIO_SPAN_NS
+    say("div_ratio", division_ratio(time, out, column(waves, "v(div)"), vdd, span))
+    start = time[-1] - span * 1e-9
+    inside = time >= start
+    supply = column(waves, "i(vsupply)")
+    say("power_mw", -integrate(supply[inside], time[inside]) / (time[-1] - start) * vdd * 1e3)
+    common = (column(waves, "v(xdut.tp)") + column(waves, "v(xdut.tn)")) / 2.0
+    say("cm_swing_mv", envelope(time, common, time[-1] - WINDOW_NS * 1e-9, time[-1]) * 1e3)
+
+    # Pair and tail headroom over the closing span
+    tail = column(waves, "v(xdut.xcore.xcp.tail)")
+    say("pair_vgs_v", float(np.mean(common[inside] - tail[inside])))
+    say("tank_low_v", float(np.min(np.minimum(column(waves, "v(xdut.tp)"), column(waves, "v(xdut.tn)"))[inside])))
+    say("tail_margin_v", float(np.min(tail[inside] - column(waves, "tail_vdsat")[inside])))
+
+
+def measure_band(folder, name="band.txt"):
+    waves = read_waves(os.path.join(folder, name))
+    time = column(waves, "time")
+    out = column(waves, "v(outp)") - column(waves, "v(outn)")
+    f, now, before = oscillation_frequency(time, out)
+    return f, now, before
+
+
+def measure_pair(folder):
+    ends = []
+    for label in ("low_lo", "low_hi", "high_lo", "high_hi"):
+        f, now, before = measure_band(folder, f"pair_{label}.txt")
+        say(f"swing_{label}_mv", now * 1e3)
+        if f is None:
+            print(f"pair: run {label} does not hold its oscillation; no span or overlap")
+            return
+        say(f"f_{label}_mhz", f / 1e6)
+        ends.append(f)
+    span, overlap = band_pair(*ends)
+    say("span_pct", span)
+    say("overlap_pct", overlap)
+    mids = []
+    for label in ("low_mid", "high_mid"):
+        path = os.path.join(folder, f"pair_{label}.txt")
+        if os.path.isfile(path):
+            f, _, _ = measure_band(folder, f"pair_{label}.txt")
+            mids.append(f)
+    if len(mids) == 2 and all(m is not None for m in mids):
+        say("mid_low_pos_pct", (mids[0] - ends[0]) / (ends[1] - ends[0]) * 100.0)
+        say("mid_high_pos_pct", (mids[1] - ends[2]) / (ends[3] - ends[2]) * 100.0)
+
+
+def measure_startup(folder):
+    waves = read_waves(os.path.join(folder, "startup.txt"))
+    time = column(waves, "time")
+    out = column(waves, "v(outp)") - column(waves, "v(outn)")
+    enable = ENABLE_NS * 1e-9
+    settle, final = settle_time(time, out, enable)
+    say("final_swing_mv", final * 1e3)
+    if settle is None:
+        print("startup: the output is not settled at 300 mV or more; no settle_ns")
+    else:
+        say("settle_ns", settle * 1e9)
+    bias = column(waves, "v(xdut.vn)")
+    tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
+    reached = first_reach(time, bias, SETTLE_FRACTION, enable)
+    if reached is not None:
+        say("bias_settle_ns", (reached - enable) * 1e9)
+        say("seed_left_mv", abs(np.interp(reached, time, tank)) * 1e3)
+    rate = growth_rate(time, tank)
+    if rate is not None:
+        say("growth_per_s", rate)
+
+
+def leeson(frequency_hz, amplitude, capacitance, noise_density, impedance, offset_hz=1e6):
+    """Phase noise in dBc/Hz at offset_hz, beyond the tank bandwidth.
+
+    The tank noise current is the output noise density over the tank impedance, and
+    L = i_n^2 / (4 V0^2 C^2 (2 pi offset)^2) with V0 the differential peak and C the
+    differential tank capacitance.
+    """
+    if not (frequency_hz > 0 and amplitude > 0 and capacitance > 0 and noise_density > 0 and abs(impedance) > 0):
+        raise MeasureError("Leeson estimate needs a positive frequency, amplitude, capacitance and noise")
+    current = (noise_density / abs(impedance)) ** 2
+    return 10.0 * math.log10(current / (4.0 * amplitude ** 2 * capacitance ** 2 * (2 * math.pi * offset_hz) ** 2))
+
+
+def tank_capacitance(frequency, impedance, at_hz):
+    """Half the slope of Im(1/Z) against angular frequency, which is C for a parallel LC at resonance."""
+    susceptance = np.imag(1.0 / impedance)
+    slope = np.gradient(susceptance, 2 * math.pi * frequency)
+    return float(np.interp(at_hz, frequency, slope)) / 2.0
+
+
+def measure_noise(folder):
+    waves = read_waves(os.path.join(folder, "noise_tran.txt"))
+    time = column(waves, "time")
+    tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
+    f0, amplitude, _ = oscillation_frequency(time, tank)
+    if f0 is None:
+        print("noise: the tank does not hold its oscillation; no estimate")
+        return
+    ac = read_waves(os.path.join(folder, "noise_z.txt"))
+    frequency = column(ac, "frequency")
+    impedance = column(ac, "zreal") + 1j * column(ac, "zimag")
+    spectrum = read_waves(os.path.join(folder, "noise_v.txt"))
+    density = float(np.interp(f0, column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")))
+    at_f0 = complex(np.interp(f0, frequency, impedance.real), np.interp(f0, frequency, impedance.imag))
+    capacitance = tank_capacitance(frequency, impedance, f0)
+    say("carrier_mhz", f0 / 1e6)
+    say("carrier_peak_mv", amplitude * 1e3)
+    say("tank_c_ff", capacitance * 1e15)
+    print("noise: Leeson estimate from .noise of the tank and pair, not a periodic noise analysis")
+    say("pn_1mhz_dbc", leeson(f0, amplitude, capacitance, density, at_f0))
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("whole", "band", "pair", "startup", "buffer", "noise"):
+        print("usage: measure.py whole|band|pair|startup|buffer|noise", file=sys.stderr)
+        return 2
+    folder = run_dir()
+    try:
+        if argv[1] == "whole":
+            measure_whole(folder)
+        elif argv[1] == "pair":
+            measure_pair(folder)
+        elif argv[1] == "startup":
+            measure_startup(folder)
+        elif argv[1] == "noise":
+            measure_noise(folder)
+        else:
+            f, now, before = measure_band(folder, f"{argv[1]}.txt")
+            say("swing_last_mv", now * 1e3)
+            say("swing_before_mv", before * 1e3)
+            if f is None:
+                print(f"{argv[1]}: the output does not hold its oscillation; no frequency")
+            else:
+                say("f_mhz", f / 1e6)
+                if argv[1] == "buffer":
+                    say("swing_mv", now * 1e3)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by hand calculation against the kit's model
+files and the locked limits, with no simulation. Each finding below gives the case that breaks
+the plan, how much it matters, what the plan does about it, and the test or run that shows the
+fix. The last column says whether the first cut shows it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - DR1
+     - With a unit of 0.25 times the base current, the code-15 to code-0 current ratio is 4.75.
+       Reaching a 3.4 frequency ratio at typical then needs an exponent a of at least 0.68 in
+       f ~ I^a, while keeping the first band step small enough for overlap needs a at most 0.63.
+     - blocks f_top or band_overlap
+     - Unit over base x near 0.35, fine tuning of at least 40% of centre at code 0 and 25% at
+       code 15. Measure a on the first cut before sizing further.
+     - First cut: a measured at codes 0, 1, 14 and 15 at tt, ss_hot and ff_cold (see the
+       first-cut frequency plan). The pair bench at bands 0 and 7 at every corner.
+   * - DR2
+     - With the varactor on the tank DC, vctrl = vdd/2 lands at 87% to 90% of the band at
+       ss_cold and at 7% to 26% at ff_cold, so a nearest-count search can leave 900 MHz at a
+       band edge.
+     - blocks search_margin
+     - Varactor gate coupled through a MIM of at least five times its Cmax and biased from its
+       own res_high_po divider. Target f(vdd/2) between 25% and 75% of the band.
+     - First cut: band at vctrl_frac 0, 0.5 and 1 at ss_cold and ff_cold, position recorded.
+       The model's position print comes with the model.
+   * - DR3
+     - No growth budget for start-up. At code 0, ss_cold a loop gain of 2 fits 200 ns only
+       for a tank Q up to about 20, and the seed decays while the bias ramps up.
+     - blocks startup_code0, startup_mismatch
+     - Reference 40 ns, DAC and mirrors 20 ns, growth rate at least 1e8 per second at code 0,
+       vctrl = 0, ss_cold. The bench prints the seed left when the bias is up.
+     - First cut: startup prints bias_settle_ns, seed_left_mv and growth_per_s at every
+       corner, and runs 20 samples at ss_cold.
+   * - DR4
+     - An active-resistor MOS with its body at vss turns on at one corner and off at another,
+       so Rf, L and Rs move beyond the corner budget, and a negative Rs at ff_cold, code 15
+       can cancel the common-mode loss.
+     - costs f_top and f_bottom margin, risks common-mode oscillation
+     - vres = vdd as the datasheet condition. The MOS is a weak trim in parallel with
+       res_high_po. Check for common-mode oscillation at code 15, ff_cold.
+     - First cut: whole prints cm_swing_mv at every corner. An impedance bench of the
+       inductor alone comes later.
+   * - DR5
+     - The model was compared only at vctrl = vdd/2, where its tuning term is 1, and one
+       tuning depth for all bands gave 5.7% overlap where transistors give 24.7%.
+     - blocks model_overlap, leaves search_margin unproven
+     - Tuning depth depends on I(code). Band edges of codes 1, 7, 8 and 14 join the
+       comparison, and both errors are printed apart.
+     - Comes with the model.
+   * - DR6
+     - With en low or a dead VCO, the search waits for div edges forever, and div-domain flops
+       with a synchronous reset stay unknown.
+     - blocks logic_bench, hangs the system
+     - Clock-domain timeout 16 cycles after the window closes, count taken as 0, range_error
+       and done raised. Asynchronous reset on every div-domain flop.
+     - Comes with the search logic.
+   * - DR7
+     - A bench could pass a VCO that rings down: a kicked 40 ns run with loop gain 0.8 still
+       gives clean zero crossings, and a settle time taken against a dead final amplitude
+       reads 90% at once.
+     - hides failures of every frequency and start-up row
+     - A frequency is printed only when the envelope over the last 5 ns is at least 98% of
+       that 10 ns earlier and at least 100 mV. settle_ns only when the final swing is at
+       least 300 mV and settled.
+     - First cut: benches/measure.py with tests on a decaying sine, a growing limited one and
+       a small one. The planted tail fault comes with the faults.
+   * - DR8
+     - The slow digital corner was taken hot, but the standard cells are slower cold, and the
+       VCO top is about 6% higher at ss_cold than at ss_hot.
+     - costs margin, flow rows miss the worst corner
+     - Divider rated at 1.25 times the ss_cold top. Logic timed at ss_n40C_1v60,
+       ss_100C_1v60 and ff_n40C_1v95.
+     - First cut: divider bench at ss_cold up to 1.8 GHz and a sweep target. Flow slack comes
+       with the logic.
+   * - DR9
+     - At ss_cold the pair needs 0.62 V to 0.85 V of Vgs, which leaves 0.05 V to 0.28 V for
+       the tail with a 0.90 V tank.
+     - costs margin, risks startup_mismatch and buffer_swing
+     - Active-inductor drop at most 0.57 V. One tail figure: Vds at least Vdsat + 0.1 V with
+       the tank at its lowest.
+     - First cut: whole prints pair_vgs_v, tank_low_v and tail_margin_v from the transient.
+   * - DR10
+     - buffer_swing is taken at each slow corner's top, about 1.4 GHz, with the divider and
+       wire on outp, where a buffer rated at 1.25 GHz gives about 305 mV.
+     - costs margin
+     - Buffer rated at 1.5 GHz into 100 fF plus the divider driver and 15 fF of wire.
+     - First cut: buffer bench at code 15, vctrl_frac 1, ss_hot and ss_cold, with the divider
+       on outp and its dummy on outn.
+   * - DR11
+     - One count was stated as 0.11% at 900 MHz. It is 0.056% (count 1800).
+     - cosmetic
+     - Corrected in the plan.
+     - None needed.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - DR12
+     - The search can end without error on a band that cannot reach the target. At ff_cold
+       with a 28% overlap and f(vdd/2) at 70% of each band, a search for 840 MHz keeps code 0
+       (106 MHz away against 150 MHz for code 1) although code 0 tops out at 816 MHz. done
+       rises with range_error low. Only 900 MHz is ever searched.
+     - blocks the loop's lock for some targets
+     - The model bench searches targets from 600 MHz to 1200 MHz at every corner, and a row
+       fails if any target lies outside its chosen band. Band step and varactor bias are set
+       to meet it.
+     - Comes with the model (pending row search_reach).
+   * - DR13
+     - Nothing in the macro holds vctrl at vdd/2 during a search. vctrl is an analog input
+       and the search has no output for it, so a loop filter left at 0 V makes the search
+       match f(code, 0 V) to the target, and the loop is left with no tuning room.
+     - costs the loop's tuning range
+     - The user must settle vctrl at vdd/2 before asserting start and hold it there until
+       done rises. This is stated in the port table of the datasheet.
+     - Datasheet port table.

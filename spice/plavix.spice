@@ -1,0 +1,28 @@
+* Plavix top
+
+.include core.spice
+
+.subckt plavix vdd vss en code0 code1 code2 code3 vctrl vres outp outn div
+
+* Bias
+xref vdd vss en iref reference
+xdac vdd vss en code0 code1 code2 code3 iref vn band_dac
+
+* Oscillator
+xcore vdd vss tp tn vn vres vctrl core
+
+* Output buffers
+xbufp vdd vss en tp outp buffer
+xbufn vdd vss en tn outn buffer
+
+* Divider on outp, dummy driver on outn
+xdiv vdd vss outp outn div divider
+
+* Estimated wire loads
+* vn runs from the DAC to both inductors and the tail, about 150 um.
+cwire_iref iref vss 5f
+cwire_vn vn vss 20f
+cwire_outp outp vss 15f
+cwire_outn outn vss 15f
+cwire_div div vss 5f
+.ends plavix
