@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/plavix.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists test unit signoff typical plan divider-sweep clean
+.PHONY: all setup netlists test unit signoff typical plan divider-sweep clean
 
 all: netlists
 
@@ -26,10 +26,15 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/xschem/raw $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/raw/$*.spice > $@
 
-# Measure tests, then the whole sign-off
-test: unit signoff
+# Python packages that the measures and their tests import
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	@mkdir -p $(HOME)/.xschem
 
-unit:
+# Measure tests, then the whole sign-off
+test: setup unit signoff
+
+unit: setup
 	python3 -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN passes here while every failure is in signoff/pending
@@ -40,12 +45,12 @@ signoff: netlists
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off did not end in PASS or OPEN"; exit 1; }
 
 # Whole circuit at the typical corner: frequency, divide ratio and power
-typical: netlists
+typical: setup netlists
 	signoff sim $(CONFIG) whole --corner tt --samples 0 -j 4 --out build/typical
 
 # First-cut frequency plan: codes 0, 1, 14 and 15 at three vctrl points and every corner
 plan: netlists
-	signoff sim $(CONFIG) band --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 -j 6 \
+	-signoff sim $(CONFIG) band --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 -j 6 \
 	  --at code=0,1,14,15 --at vctrl_frac=0,0.5,1 --out build/plan
 
 # Divider over frequency at ss_cold

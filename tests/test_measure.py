@@ -257,3 +257,36 @@ def test_command_prints_no_frequency_for_a_dead_vco(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert "f_mhz" not in done.stdout
+
+
+# Leeson estimate
+
+def parallel_rlc(frequency, resistance, inductance, capacitance):
+    omega = 2 * math.pi * frequency
+    return 1.0 / (1.0 / resistance + 1j * omega * capacitance + 1.0 / (1j * omega * inductance))
+
+
+def test_tank_capacitance_of_a_parallel_rlc():
+    frequency = np.linspace(300e6, 2e9, 171)
+    impedance = parallel_rlc(frequency, 500.0, 50e-9, 0.5e-12)
+    resonance = 1 / (2 * math.pi * math.sqrt(50e-9 * 0.5e-12))
+    assert measure.tank_capacitance(frequency, impedance, resonance) == pytest.approx(0.5e-12, rel=0.02)
+
+
+def test_leeson_of_a_known_tank():
+    # 4kT/R of a 500 ohm tank, 0.5 V peak, 0.5 pF: i^2 / (4 V^2 C^2 w^2)
+    current = 4 * 1.380649e-23 * 300 / 500
+    expected = 10 * math.log10(current / (4 * 0.25 * 0.25e-24 * (2 * math.pi * 1e6) ** 2))
+    density = math.sqrt(current) * 500
+    assert measure.leeson(1e9, 0.5, 0.5e-12, density, 500.0) == pytest.approx(expected, abs=0.01)
+
+
+def test_leeson_tells_twice_the_amplitude():
+    low = measure.leeson(1e9, 0.25, 0.5e-12, 1e-8, 500.0)
+    high = measure.leeson(1e9, 0.5, 0.5e-12, 1e-8, 500.0)
+    assert low - high == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_leeson_with_no_noise_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.leeson(1e9, 0.5, 0.5e-12, 0.0, 500.0)

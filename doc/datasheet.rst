@@ -1,0 +1,78 @@
+Plavix datasheet
+================
+
+Plavix is a differential VCO hard macro on SKY130 for the local oscillator of a sub-GHz
+transceiver. It covers 600 MHz to 1.2 GHz in 16 overlapping bands with no spiral inductor.
+Each side of an NMOS cross-coupled pair is loaded by a gyrator-C active inductor whose feedback
+resistor is a res_high_po in parallel with a MOS on vres. A 4-bit current DAC sets the
+gyrator and tail currents, which picks the band, and MIM-coupled accumulation varactors on
+vctrl tune within the band. Two resistive-feedback inverters buffer the tank, and a TSPC
+divide-by-8 gives div for the band-search counter.
+
+All figures here are from schematic simulations with estimated wire loads. The core is not
+drawn yet, and no figure comes from an extracted layout.
+
+Operating conditions
+--------------------
+
+============== ============================ ==========================================
+Quantity       Range                        Note
+============== ============================ ==========================================
+vdd            1.62 V to 1.98 V             one domain, vss = 0
+Temperature    -40 C to 85 C
+vres           vdd                          the datasheet condition for every figure
+vctrl          0 V to vdd                   frequency rises with vctrl
+Load           100 fF per side on outp/outn 15 fF of wire is inside the macro
+============== ============================ ==========================================
+
+Ports
+-----
+
+=========== ============== ==================================================================
+Port        Direction      Description
+=========== ============== ==================================================================
+vdd, vss    supply         1.62 V to 1.98 V
+en          input, CMOS    Enable, active high. Low turns the reference, DAC, tail and
+                           buffers off.
+code[3:0]   input, CMOS    Band code, code[0] is the LSB. A higher code gives a higher
+                           frequency.
+vctrl       input, analog  Fine tuning. You must settle vctrl at vdd/2 before you assert the
+                           search's start, and hold it there until done rises, because the
+                           search matches the band at that voltage and nothing in the macro
+                           drives vctrl.
+vres        input, analog  Gate of the two active resistors. Tie it to vdd.
+outp, outn  output         Buffered differential output, rated into 100 fF per side
+div         output, CMOS   outp divided by 8
+=========== ============== ==================================================================
+
+Blocks
+------
+
+================ ===================================================================
+Cell             Content
+================ ===================================================================
+active_inductor  M2 (pfet, 200/0.15) returns current to the terminal t, M4 (pfet,
+                 64/0.15, common gate) senses t into node x, Rf (res_high_po, 3 kohm,
+                 trimmed by an nfet on vres) joins x to the gate of M2. A replica of M4
+                 at 1/16 W/L and 1/4 current sets M4's gate, so t sits about one Vov of
+                 M4 below vdd. 12 DAC units bias x and 3 the replica.
+cross_pair       nfet_01v8_lvt pair (20/0.15) with a 24-unit nfet tail on vn.
+varactor         4.4 pF MIM from the tank to ten cap_var_lvt cells (20/0.5) with the
+                 well on vctrl and the gate biased at 0.6 vdd by a 3 kohm divider.
+reference        Constant-gm reference with res_high_po, start-up and enable. It sinks
+                 about 41 uA from the DAC at tt.
+band_dac         Base of 11 elementary cells and binary units of 4, 8, 16 and 32, so
+                 x = 4/11, into a diode of two consumer units on vn, with a fast-charge
+                 path for the 2 pF of mirror gates.
+buffer           MIM-coupled inverter (lvt pull-down) with 37 kohm res_high_po feedback
+                 and an en footer.
+divider          Self-biased squaring driver, two inverters and three TSPC stages, with
+                 an identical dummy driver on outn.
+================ ===================================================================
+
+Typical curves
+--------------
+
+The band edges, the local exponent and the position of f(vdd/2) at every corner are in the
+first-cut frequency plan. The sign-off run's table of every row at every corner is written
+to ``build/signoff/plavix/spec/table.md`` by ``make test``.
