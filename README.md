@@ -36,16 +36,16 @@ start-up, band, pair and buffer figures are the whole macro with the rated loads
 | Divide ratio, codes 0, 7 and 15 at vctrl = vdd/2 | 7.98 to 8.02 | 8.000 | tt | `make typical`, schematic |
 | Frequency at vctrl = vdd/2, codes 0, 7, 15 | | 658, 1088, 1358 MHz | tt | `make typical`, schematic |
 | Power at code 15, vctrl = vdd | at most 20 mW | 9.11 mW | tt | `make typical`, schematic |
-| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 19.6 ns | tt | startup bench, schematic |
-| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 11.8 ns | tt | startup bench, schematic |
-| Code 15 at vctrl = vdd | at least 1200 MHz | 1552 MHz | tt | band bench, schematic |
-| Code 0 at vctrl = 0 | at most 600 MHz | 524 MHz | tt | band bench, schematic |
-| Narrower band span, pairs 0-1 and 7-8 | at least 10% | 31.6% | tt | pair bench, schematic |
-| Overlap, pairs 0-1 and 7-8 | at least 20% | 65.9% | tt | pair bench, schematic |
-| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1700 mV | tt | buffer bench, schematic |
-| Reference start-up from zero current | at most 100 ns | 6.4 ns | tt | bias bench, schematic |
-| Buffer loop phase margin | at least 45 deg | 95 deg | tt | loop bench, schematic |
-| Phase noise at 1 MHz from 891 MHz, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | -98.3 dBc/Hz | tt | noise bench, schematic |
+| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 19.6 ns | tt | `make test`, startup bench, schematic |
+| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 11.8 ns | tt | `make test`, startup bench, schematic |
+| Code 15 at vctrl = vdd | at least 1200 MHz | 1552 MHz | tt | `make test`, band bench, schematic |
+| Code 0 at vctrl = 0 | at most 600 MHz | 524 MHz | tt | `make test`, band bench, schematic |
+| Narrower band span, pairs 0-1 and 7-8 | at least 10% | 31.6% | tt | `make test`, pair bench, schematic |
+| Overlap, pairs 0-1 and 7-8 | at least 20% | 65.9% | tt | `make test`, pair bench, schematic |
+| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1700 mV | tt | `make test`, buffer bench, schematic |
+| Reference start-up from zero current | at most 100 ns | 6.4 ns | tt | `make test`, bias bench, schematic |
+| Buffer loop phase margin | at least 45 deg | 95 deg | tt | `make test`, loop bench, schematic |
+| Phase noise at 1 MHz from 891 MHz, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | -98.3 dBc/Hz | tt | `make test`, noise bench, schematic |
 
 The slow and fast corners, the mismatch samples and what is still missed are in the sign-off
 run that `make test` starts, and every row that fails is listed in `signoff/pending`. The
