@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/plavix.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all setup netlists test unit signoff typical plan divider-sweep clean
+.PHONY: all setup netlists test unit signoff typical plan figures divider-sweep clean
 
 all: netlists
 
@@ -48,10 +48,15 @@ signoff: netlists
 typical: setup netlists
 	signoff sim $(CONFIG) whole --corner tt --samples 0 -j 4 --out build/typical
 
-# First-cut frequency plan: codes 0, 1, 14 and 15 at three vctrl points and every corner
+# First-cut frequency plan: codes 0, 1, 7, 14 and 15 at three vctrl points and every corner
 plan: netlists
 	-signoff sim $(CONFIG) band --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 -j 6 \
-	  --at code=0,1,14,15 --at vctrl_frac=0,0.5,1 --out build/plan
+	  --at code=0,1,7,14,15 --at vctrl_frac=0,0.5,1 --out build/plan
+
+# Datasheet plot from the plan run; doc/band_edges.png is written by doc/plot_plan.py
+figures:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	cd doc && python3 plan_table.py ../build/plan/spec/values.csv && python3 plot_plan.py ../build/plan/spec/values.csv band_edges.png
 
 # Divider over frequency at ss_cold
 divider-sweep: netlists

@@ -266,15 +266,6 @@ def measure_pair(folder):
     span, overlap = band_pair(*ends)
     say("span_pct", span)
     say("overlap_pct", overlap)
-    mids = []
-    for label in ("low_mid", "high_mid"):
-        path = os.path.join(folder, f"pair_{label}.txt")
-        if os.path.isfile(path):
-            f, _, _ = measure_band(folder, f"pair_{label}.txt")
-            mids.append(f)
-    if len(mids) == 2 and all(m is not None for m in mids):
-        say("mid_low_pos_pct", (mids[0] - ends[0]) / (ends[1] - ends[0]) * 100.0)
-        say("mid_high_pos_pct", (mids[1] - ends[2]) / (ends[3] - ends[2]) * 100.0)
 
 
 def measure_startup(folder):
@@ -288,9 +279,13 @@ def measure_startup(folder):
         print("startup: the output is not settled at 300 mV or more; no settle_ns")
     else:
         say("settle_ns", settle * 1e9)
-    bias = column(waves, "v(xdut.vn)")
+    # Reference by the drop of the DAC input from vdd, tail by its gate vn
     tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
-    reached = first_reach(time, bias, SETTLE_FRACTION, enable)
+    reference = vdd_value(waves) - column(waves, "v(xdut.iref)")
+    settled = first_reach(time, reference, SETTLE_FRACTION, enable)
+    if settled is not None:
+        say("ref_settle_ns", (settled - enable) * 1e9)
+    reached = first_reach(time, column(waves, "v(xdut.vn)"), SETTLE_FRACTION, enable)
     if reached is not None:
         say("bias_settle_ns", (reached - enable) * 1e9)
         say("seed_left_mv", abs(np.interp(reached, time, tank)) * 1e3)

@@ -25,11 +25,11 @@ echo "noise: tank impedance and noise at the operating point, 300 MHz to 2 GHz, 
 noise v(xdut.tp,xdut.tn) iprobe lin 171 300meg 2g
 setplot noise1
 wrdata noise_v.txt onoise_spectrum
+save v(xdut.tp) v(xdut.tn)
 ac lin 171 300meg 2g
 let zreal = real(v(xdut.tn)-v(xdut.tp))
 let zimag = imag(v(xdut.tn)-v(xdut.tp))
 wrdata noise_z.txt zreal zimag
-save v(xdut.tp) v(xdut.tn)
 echo "noise: 40 ns transient for the carrier amplitude and frequency"
 tran 10p 40n
 wrdata noise_tran.txt v(xdut.tp) v(xdut.tn)

@@ -73,6 +73,12 @@ divider          Self-biased squaring driver, two inverters and three TSPC stage
 Typical curves
 --------------
 
+.. image:: band_edges.png
+
+Band edges at codes 0, 1, 7, 14 and 15: the shaded area runs from vctrl = 0 to vctrl = vdd
+and the points are f(vdd/2). Schematic, from the ``make plan`` run (band bench, 60 runs);
+``make figures`` draws it with ``doc/plot_plan.py``.
+
 The band edges, the local exponent and the position of f(vdd/2) at every corner are in the
 first-cut frequency plan. The sign-off run's table of every row at every corner is written
 to ``build/signoff/plavix/spec/table.md`` by ``make test``.

@@ -31,7 +31,7 @@ def main(path):
     table = load(path)
     print("Corner | code | f(0) | f(vdd/2) | f(vdd) MHz | span % | f(vdd/2) position %")
     for corner in CORNERS:
-        for code in (0, 1, 14, 15):
+        for code in sorted({code for code, _ in table[corner]}):
             low, mid, high = (table[corner][(code, v)] for v in (0.0, 0.5, 1.0))
             span = (high - low) / ((high + low) / 2) * 100
             position = (mid - low) / (high - low) * 100

@@ -290,3 +290,24 @@ def test_leeson_tells_twice_the_amplitude():
 def test_leeson_with_no_noise_fails():
     with pytest.raises(measure.MeasureError):
         measure.leeson(1e9, 0.5, 0.5e-12, 0.0, 500.0)
+
+
+# Bias settling
+
+def test_first_reach_of_a_first_order_rise():
+    time = timebase(100)
+    signal = 0.7 * (1 - np.exp(-np.maximum(time - 2e-9, 0) / 5e-9))
+    reached = measure.first_reach(time, signal, 0.9, 2e-9)
+    assert reached - 2e-9 == pytest.approx(5e-9 * math.log(10), abs=0.05e-9)
+
+
+def test_first_reach_waits_for_an_overshoot_to_return():
+    time = timebase(100)
+    signal = np.where(time < 20e-9, 0.0, 1.0)
+    signal[(time > 5e-9) & (time < 6e-9)] = 1.0
+    assert measure.first_reach(time, signal, 0.9, 0.0) == pytest.approx(20e-9, abs=STEP)
+
+
+def test_first_reach_of_nothing_is_none():
+    time = timebase(100)
+    assert measure.first_reach(time, np.zeros_like(time), 0.9, 0.0) is None
