@@ -15,3 +15,8 @@ Attempt 1 is this first cut (sign-off run of ``make test``, schematic). The next
 lowers the base current relative to the unit, so that code 0 comes down while code 15 keeps
 its margin (f_top is 1235 MHz at ss_cold and 1226 MHz for the worst ss_hot sample), and
 enlarges the DAC cells to cut the mirror spread.
+
+No shift of the whole plan can meet both ends: the lowest top, f(15, vdd) at ss_cold, over
+the highest bottom, f(0, 0) at ff_cold, is 1235 / 654 = 1.89 in the ``make plan`` run, and
+the specification needs 1200 / 600 = 2.0. Code 0 must come down by at least 6% at ff_cold
+while code 15 holds, or the corner spread of the reference must shrink.

@@ -71,8 +71,10 @@ make test      # measure tests, then the whole sign-off run
 ```
 
 `bash .ci/run` installs what the project uses, builds from source and runs `make test`.
-`make plan` reruns the first-cut frequency plan, and `make divider-sweep` the divider over
-frequency at ss_cold, neither of which is part of CI.
+`make plan` reruns the first-cut frequency plan (60 band runs), `make figures` prints its
+tables and redraws the datasheet's band-edge plot from it (matplotlib), and
+`make divider-sweep` runs the divider over frequency at ss_cold. None of the three is part
+of CI.
 
 ## Layout of the repository
 
