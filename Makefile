@@ -49,6 +49,8 @@ typical: setup netlists
 	signoff sim $(CONFIG) whole --corner tt --samples 0 -j 4 --out build/typical
 
 # First-cut frequency plan: codes 0, 1, 7, 14 and 15 at three vctrl points and every corner
+# signoff sim exits non-zero here because the sweep takes f_top and f_bottom at every vctrl;
+# figures then fails on any point that is missing from values.csv.
 plan: netlists
 	-signoff sim $(CONFIG) band --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 -j 6 \
 	  --at code=0,1,7,14,15 --at vctrl_frac=0,0.5,1 --out build/plan
@@ -56,7 +58,8 @@ plan: netlists
 # Datasheet plot from the plan run; doc/band_edges.png is written by doc/plot_plan.py
 figures:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	cd doc && python3 plan_table.py ../build/plan/spec/values.csv && python3 plot_plan.py ../build/plan/spec/values.csv band_edges.png
+	python3 doc/plan_table.py build/plan/spec/values.csv
+	python3 doc/plot_plan.py build/plan/spec/values.csv doc/band_edges.png
 
 # Divider over frequency at ss_cold
 divider-sweep: netlists

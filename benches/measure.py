@@ -283,14 +283,20 @@ def measure_startup(folder):
     tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
     reference = vdd_value(waves) - column(waves, "v(xdut.iref)")
     settled = first_reach(time, reference, SETTLE_FRACTION, enable)
-    if settled is not None:
+    if settled is None:
+        print("startup: the reference does not settle; no ref_settle_ns")
+    else:
         say("ref_settle_ns", (settled - enable) * 1e9)
     reached = first_reach(time, column(waves, "v(xdut.vn)"), SETTLE_FRACTION, enable)
-    if reached is not None:
+    if reached is None:
+        print("startup: the tail bias does not settle; no bias_settle_ns or seed_left_mv")
+    else:
         say("bias_settle_ns", (reached - enable) * 1e9)
         say("seed_left_mv", abs(np.interp(reached, time, tank)) * 1e3)
     rate = growth_rate(time, tank)
-    if rate is not None:
+    if rate is None:
+        print("startup: no stretch of exponential growth in the tank; no growth_per_s")
+    else:
         say("growth_per_s", rate)
 
 

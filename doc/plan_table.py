@@ -7,6 +7,8 @@ from collections import defaultdict
 
 X_UNIT = 4 / 11
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+# The codes of make plan; a point missing from its run stops the table and the plot
+CODES = [0, 1, 7, 14, 15]
 
 
 def load(path):
@@ -31,7 +33,7 @@ def main(path):
     table = load(path)
     print("Corner | code | f(0) | f(vdd/2) | f(vdd) MHz | span % | f(vdd/2) position %")
     for corner in CORNERS:
-        for code in sorted({code for code, _ in table[corner]}):
+        for code in CODES:
             low, mid, high = (table[corner][(code, v)] for v in (0.0, 0.5, 1.0))
             span = (high - low) / ((high + low) / 2) * 100
             position = (mid - low) / (high - low) * 100

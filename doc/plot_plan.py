@@ -6,7 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from plan_table import CORNERS, load
+from plan_table import CODES, CORNERS, load
 
 
 def main(source, target):
@@ -14,12 +14,11 @@ def main(source, target):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     colours = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
     for corner in CORNERS:
-        codes = sorted({code for code, _ in table[corner]})
-        low = [table[corner][(code, 0.0)] for code in codes]
-        high = [table[corner][(code, 1.0)] for code in codes]
-        mid = [table[corner][(code, 0.5)] for code in codes]
-        axes.fill_between(codes, low, high, color=colours[corner], alpha=0.15)
-        axes.plot(codes, mid, "o-", color=colours[corner], label=f"{corner}, vctrl = vdd/2")
+        low = [table[corner][(code, 0.0)] for code in CODES]
+        high = [table[corner][(code, 1.0)] for code in CODES]
+        mid = [table[corner][(code, 0.5)] for code in CODES]
+        axes.fill_between(CODES, low, high, color=colours[corner], alpha=0.15)
+        axes.plot(CODES, mid, "o-", color=colours[corner], label=f"{corner}, vctrl = vdd/2")
     axes.axhline(600, color="grey", linestyle=":")
     axes.axhline(1200, color="grey", linestyle=":")
     axes.set_xlabel("band code")

@@ -7,6 +7,7 @@ then took minutes. Two more faults hid behind it: the deck's .save list stopped 
 keeping any noise data, and the differential probe current ran from tp into tn, so the tank
 impedance came out with its sign reversed and a negative capacitance.
 
-The bench now gives nodesets for the tank, the reference and the DAC output, saves the tank
-nodes only for the transient, and takes the impedance as v(tn) - v(tp). The measure refuses a
-negative capacitance or noise. Run: noise at tt, schematic.
+The bench now gives nodesets for the tank, the reference and the DAC output, saves only the
+tank nodes for the AC and transient runs that follow the noise run, and takes the impedance as
+v(tn) - v(tp). The measure refuses a negative capacitance or noise. Run: noise at tt,
+schematic.
