@@ -60,7 +60,7 @@ cross_pair       nfet_01v8_lvt pair (20/0.15) with a 24-unit nfet tail on vn.
 varactor         4.4 pF MIM from the tank to ten cap_var_lvt cells (20/0.5) with the
                  well on vctrl and the gate biased at 0.6 vdd by a 3 kohm divider.
 reference        Constant-gm reference with res_high_po, start-up and enable. It sinks
-                 about 41 uA from the DAC at tt.
+                 41.4 uA from the DAC at tt (bias bench, schematic).
 band_dac         Base of 11 elementary cells and binary units of 4, 8, 16 and 32, so
                  x = 4/11, into a diode of two consumer units on vn, with a fast-charge
                  path for the 2 pF of mirror gates.

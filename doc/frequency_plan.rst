@@ -10,10 +10,11 @@ that run's ``build/plan/spec/values.csv``.
 Band DAC
 --------
 
-The unit over base ratio x is 4/11 = 0.364 by cell count, and the bias bench measures 0.354
-to 0.358 between codes 0 and 15 at tt, ss_cold and ff_cold. The consumer unit (nfet_01v8,
-W = 4 um, L = 0.5 um) carries 10.0 uA at code 0 at tt, 5.9 uA at ss_cold and 10.9 uA at
-ff_cold, because the constant-gm reference follows the res_high_po corner.
+The unit over base ratio x is 4/11 = 0.364 by cell count, and the bias bench (schematic, runs
+at codes 0 and 15) measures 0.354 to 0.358 between codes 0 and 15 at tt, ss_cold and ff_cold.
+The consumer unit (nfet_01v8, W = 4 um, L = 0.5 um) carries 10.0 uA at code 0 at tt (bias
+bench, ``--at code=0``, schematic), 5.9 uA at ss_cold and 10.9 uA at ff_cold, because the
+constant-gm reference follows the res_high_po corner.
 
 Band edges
 ----------
