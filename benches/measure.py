@@ -18,6 +18,7 @@ ENABLE_NS = 2.0
 OFFSET_HZ = 1e6
 FLICKER_HZ = 1e5
 SLOPE_SPAN_NS = 20.0
+OP_MATCH_V = 2e-3
 
 
 class MeasureError(Exception):
@@ -431,6 +432,39 @@ def power_sum(parts):
     return 10.0 * math.log10(sum(10.0 ** (value / 10.0) for value in values))
 
 
+def read_point(path):
+    """Read a one-row wrdata file of an operating point, whatever its first column."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no operating point file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{path}: expected a header and one row")
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name.lower(): value for name, value in zip(lines[0], values)}
+
+
+def check_operating_point(folder):
+    """The noise runs' vn against its mean over the closing span of the carrier transient."""
+    point = read_point(os.path.join(folder, "noise_op.txt"))
+    waves = read_waves(os.path.join(folder, "noise_tran.txt"))
+    time = column(waves, "time")
+    inside = time >= time[-1] - SLOPE_SPAN_NS * 1e-9
+    settled = integrate(column(waves, "v(xdut.vn)")[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    dc = column(point, "v(xdut.vn)")
+    say("op_tank_v", (column(point, "v(xdut.tp)") + column(point, "v(xdut.tn)")) / 2)
+    say("op_vn_v", dc)
+    say("vn_settle_shift_mv", (settled - dc) * 1e3)
+    if abs(settled - dc) > OP_MATCH_V:
+        raise MeasureError(f"the noise runs have vn at {dc:.4f} V, but the carrier transient settles at "
+                           f"{settled:.4f} V, so they are not at the macro's operating point")
+
+
 def tank_part(folder):
     waves = read_waves(os.path.join(folder, "noise_tran.txt"))
     time = column(waves, "time")
@@ -499,6 +533,7 @@ def phrase(names):
 
 
 def measure_noise(folder):
+    check_operating_point(folder)
     parts, missing, errors = [], [], []
     for name, part in (("tank", tank_part), ("bias", bias_part), ("vctrl", vctrl_part)):
         try:

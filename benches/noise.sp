@@ -18,8 +18,8 @@ iprobe xdut.tp xdut.tn dc 0 ac 1 pulse(0 1m 0.2n 0.1n 0.1n 1n 1)
 ibias_step 0 xdut.vn dc 0
 itune_step 0 vctrl dc 0
 
-* Start the operating point near the balanced tank with the reference up
-* Without these hints the enabled macro's operating point fails, because the reference also has its zero-current state.
+* Start Newton near the balanced tank with the reference up
+* The reference also has its zero-current state, and these hints keep Newton away from it.
 .nodeset v(xdut.tp)={vdd-0.35}
 .nodeset v(xdut.tn)={vdd-0.35}
 .nodeset v(xdut.xref.pg)={vdd-1.16}
@@ -27,10 +27,26 @@ itune_step 0 vctrl dc 0
 .nodeset v(xdut.vn)=0.78
 .nodeset v(xdut.iref)={vdd-1.41}
 
+* Tie the divider's stage outputs to ground through 1 Gohm
+* The divider's input is MIM-coupled, so at DC its clock stands still and the TSPC stage outputs hold only
+* leakage, on which Newton creeps for hundreds of iterations. The noiseless ties need microseconds to move a node.
+rtie_half xdut.xdiv.half 0 1g noisy=0
+rtie_quarter xdut.xdiv.quarter 0 1g noisy=0
+rtie_eighth xdut.xdiv.eighth 0 1g noisy=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Never take the operating point from a transient
+* ngspice's last resort runs a transient from zero, which on this oscillator ends on a point of the swing
+* after many minutes. Without it a failed operating point fails the run.
+optran 1 1 1 0 0 0
+
+echo "noise: operating point"
+op
+wrdata noise_op.txt v(xdut.tp) v(xdut.tn) v(xdut.vn)
 
 * Run the noise analyses first, because a save list leaves a later noise run without its data
 echo "noise: tank impedance and noise at the operating point, 300 MHz to 2 GHz"
@@ -38,16 +54,12 @@ noise v(xdut.tp,xdut.tn) iprobe lin 171 300meg 2g
 setplot noise1
 wrdata noise_v.txt onoise_spectrum
 
-* Reset before each later noise run
-* Its operating point otherwise starts from the last noise solution, fails, and its transient fallback takes many minutes.
 echo "noise: bias noise on vn, 10 kHz to 10 MHz"
-reset
 noise v(xdut.vn) iprobe dec 10 10k 10meg
 setplot noise3
 wrdata noise_vn.txt onoise_spectrum
 
 echo "noise: source noise on vctrl, 10 kHz to 10 MHz"
-reset
 noise v(vctrl) iprobe dec 10 10k 10meg
 setplot noise5
 wrdata noise_vctrl.txt onoise_spectrum

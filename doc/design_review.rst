@@ -92,9 +92,12 @@ fix. The last column says whether the first cut shows it yet.
      - Active-inductor drop at most 0.57 V. One tail figure: Vds at least Vdsat + 0.1 V with
        the tank at its lowest.
      - First cut: whole printed pair_vgs_v, tank_low_v and tail_margin_v from the transient.
-       With the drawn core the tail node and the tail's Vdsat cannot be probed in its
-       extraction, so whole prints tank_low_v only; start-up at ss_cold, code 0 and its 20
-       samples hold (at most 60.3 ns, sign-off run, extracted core).
+       On the drawn core the whole bench prints tank_low_v only. The extraction names the
+       tail net xcp_tail, and a band run at ss_cold with it saved gives, over the last 10 ns,
+       a tail Vds of at least 0.612 V against a Vdsat of 0.065 V at code 0 (tank DC 1.38 V,
+       lowest 1.27 V), and at least 0.433 V against 0.155 V at code 15, vctrl 0 (tank DC
+       1.26 V, lowest 0.92 V), so 0.28 V above Vdsat where the plan asks 0.1 V (band bench
+       with the tail and the Vdsat of one tail finger saved, extracted core).
    * - DR10
      - buffer_swing is taken at each slow corner's top, about 1.4 GHz, with the divider and
        wire on outp, where a buffer rated at 1.25 GHz gives about 305 mV.

@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import measure  # noqa: E402
+from runs import figures as printed, run_measure  # noqa: E402
 
 STEP = 5e-12
 
@@ -274,9 +274,7 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
-    script = os.path.join(HERE, "..", "benches", "measure.py")
-    done = subprocess.run([sys.executable, script, "band"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                          capture_output=True, text=True)
+    done = run_measure("band", tmp_path)
     assert done.returncode != 0
     assert "f_mhz" not in done.stdout
 
@@ -285,9 +283,7 @@ def test_command_prints_no_frequency_for_a_dead_vco(tmp_path):
     time = timebase(40)
     signal = 0.5 * np.exp(-time / 6.6e-9) * np.sin(2 * math.pi * 0.5e9 * time)
     write(tmp_path / "band.txt", {"time": time, "v(outp)": signal / 2, "v(outn)": -signal / 2})
-    script = os.path.join(HERE, "..", "benches", "measure.py")
-    done = subprocess.run([sys.executable, script, "band"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                          capture_output=True, text=True)
+    done = run_measure("band", tmp_path)
     assert done.returncode == 0
     assert "f_mhz" not in done.stdout
 
@@ -414,9 +410,11 @@ def test_cycle_mean_cancels_carrier_ripple():
 
 # Noise bench files
 
-def write_noise_run(folder, skip=()):
+def write_noise_run(folder, skip=(), op_vn=0.750):
     """A noise run with a 500 ohm, 0.5 pF tank, flat vn and vctrl noise and known slopes."""
     columns = {}
+    # The operating point as wrdata writes it, with vdd as the scale
+    columns["noise_op.txt"] = {"vdd": [1.8], "v(xdut.tp)": [1.46], "v(xdut.tn)": [1.46], "v(xdut.vn)": [op_vn]}
     frequency = np.linspace(300e6, 2e9, 171)
     impedance = parallel_rlc(frequency, 500.0, 1 / ((2 * math.pi * 1e9) ** 2 * 0.5e-12), 0.5e-12)
     columns["noise_z.txt"] = {"frequency": frequency, "zreal": impedance.real, "zimag": impedance.imag}
@@ -436,15 +434,6 @@ def write_noise_run(folder, skip=()):
     for name, data in columns.items():
         if name not in skip:
             write(folder / name, data)
-
-
-def printed(text):
-    figures = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return figures
 
 
 def test_noise_parts_of_a_known_run(tmp_path, capsys):
@@ -499,10 +488,59 @@ def test_noise_run_with_a_dead_stepped_tank_gives_no_total(tmp_path, capsys):
     assert "pn_1mhz_dbc = " not in out
 
 
+def test_noise_run_prints_its_operating_point(tmp_path, capsys):
+    write_noise_run(tmp_path, op_vn=0.7515)
+    measure.measure_noise(str(tmp_path))
+    figures = printed(capsys.readouterr().out)
+    assert figures["op_tank_v"] == pytest.approx(1.46, abs=1e-9)
+    assert figures["op_vn_v"] == pytest.approx(0.7515, abs=1e-9)
+    assert figures["vn_settle_shift_mv"] == pytest.approx(-1.5, abs=0.01)
+    assert "pn_1mhz_dbc" in figures
+
+
+def test_operating_point_check_reads_the_closing_span(tmp_path, capsys):
+    # vn comes up from zero in the first 15 ns, as after a start from a wrong point
+    write_noise_run(tmp_path)
+    time = timebase(40)
+    tank = 0.4 * np.sin(2 * math.pi * 900e6 * time)
+    write(tmp_path / "noise_tran.txt", {"time": time, "v(xdut.tp)": 1.5 + tank / 2, "v(xdut.tn)": 1.5 - tank / 2,
+                                        "v(xdut.vn)": np.where(time < 15e-9, 0.0, 0.750),
+                                        "v(vctrl)": np.full_like(time, 0.9)})
+    measure.check_operating_point(str(tmp_path))
+    assert printed(capsys.readouterr().out)["vn_settle_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("op_vn", [0.7475, 0.7525, 0.0])
+def test_noise_run_off_its_operating_point_fails(tmp_path, capsys, op_vn):
+    # The carrier transient settles at vn = 0.750 V
+    write_noise_run(tmp_path, op_vn=op_vn)
+    with pytest.raises(measure.MeasureError, match="operating point"):
+        measure.measure_noise(str(tmp_path))
+    assert "pn_" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["", "vdd v(xdut.tp) v(xdut.tn) v(xdut.vn)\n",
+                                  "vdd v(xdut.tp) v(xdut.tn) v(xdut.vn)\n1.8 1.46 1.46 0.75\n1.8 1.46 1.46 0.75\n",
+                                  "vdd v(xdut.tp) v(xdut.tn) v(xdut.vn)\n1.8 1.46 1.46\n",
+                                  "vdd v(xdut.tp) v(xdut.tn) v(xdut.vn)\n1.8 1.46 1.46 nan\n",
+                                  "vdd v(xdut.tp) v(xdut.tn)\n1.8 1.46 1.46\n"])
+def test_noise_run_with_a_garbled_operating_point_fails(tmp_path, capsys, text):
+    write_noise_run(tmp_path)
+    (tmp_path / "noise_op.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_noise(str(tmp_path))
+    assert "pn_" not in capsys.readouterr().out
+
+
+def test_noise_run_without_its_operating_point_fails(tmp_path, capsys):
+    write_noise_run(tmp_path, skip=("noise_op.txt",))
+    with pytest.raises(measure.MeasureError, match="operating point"):
+        measure.measure_noise(str(tmp_path))
+    assert "pn_" not in capsys.readouterr().out
+
+
 def test_noise_command_fails_on_an_empty_folder(tmp_path):
-    script = os.path.join(HERE, "..", "benches", "measure.py")
-    done = subprocess.run([sys.executable, script, "noise"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                          capture_output=True, text=True)
+    done = run_measure("noise", tmp_path)
     assert done.returncode != 0
     assert "pn_1mhz_dbc = " not in done.stdout
 

@@ -13,6 +13,7 @@ SCRIPT = os.path.join(HERE, "..", "benches", "spectrum.py")
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import spectrum  # noqa: E402
+from runs import figures  # noqa: E402
 
 STEP = 2e-12
 F0 = 1.5e9
@@ -43,15 +44,6 @@ def write(path, time, positive, negative):
 
 def run(path):
     return subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 # Clean and leaking tanks

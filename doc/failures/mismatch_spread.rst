@@ -40,10 +40,16 @@ What sets the spread, block by block:
 Sizes tried and dropped: elementary DAC pfets of 2/2 um (DAC term 0.94%, but the DAC took 82 ns
 to settle at ss_cold), and a longer nfet mirror alone in the reference (2.04% to 1.92%).
 
+The three columns are the three attempts on this budget: the first cut, the second pass (larger
+reference, 2 um DAC pfets, longer nfet mirror) and the final design (elementary 1/1 um DAC
+pfets, four-unit vn diode, 4 against 16 ratio pair).
+
 The spread is still above the plan's 2% at code 0 and 1.5% at code 15 (3.0% and 1.2% over 20
 samples). The rows hold: f_bottom_mismatch and f_top_mismatch are met on the extracted core with
-about 1% to spare. The next lever is more area in the reference's ratio pair, which needs more
-reference current to keep its start-up inside the 60 ns that the start-up split allows.
+about 1% to spare. The next levers are more area in the reference's ratio pair and in the
+DAC's elements. Both need more reference current to keep the start-up inside the 60 ns that the
+start-up split allows (58.6 ns at ss_hot now), and the reference and DAC already take 0.93 mW against their
+0.5 mW (design note 'Reference and DAC power'), so the budget is left unmet at 3.0%.
 
 Runs: ``build/venv/bin/python benches/mismatch_split.py <sample folder> --seeds 8`` on a sample
 of ``signoff sim signoff/plavix.toml band --corner ff_cold --samples 2 --at code=0 --at
