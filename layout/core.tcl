@@ -59,35 +59,22 @@ proc R {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc V1 {x y} {
+# Via stacks and contacts as centred boxes: layer, half width, half height
+set stack(V1) {m1 0.13 0.18 m2 0.18 0.13 via1 0.13 0.13}
+set stack(V2) {m2 0.19 0.19 m3 0.19 0.19 via2 0.14 0.14}
+set stack(V3) {m3 0.21 0.21 m4 0.21 0.21 via3 0.16 0.16}
+set stack(MC) {m1 0.115 0.145 mcon 0.085 0.085}
+
+proc centred {kind x y} {
     set x [grid $x]
     set y [grid $y]
-    R m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    R m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach {layer half_w half_h} $::stack($kind) {
+        R $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+    }
 }
 
-proc V2 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    R m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    R m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    R via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc V3 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    R m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-    R m4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-    R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc MC {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    R m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    R mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+foreach kind {V1 V2 V3 MC} {
+    proc $kind {x y} "centred $kind \$x \$y"
 }
 
 # Vertical and horizontal wires of width w
@@ -99,6 +86,21 @@ proc VW {layer x y1 y2 {w 0.4}} {
 proc HW {layer y x1 x2 {w 0.4}} {
     set y [grid $y]
     R $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+# Contact alternate columns of a device to two tracks, odd columns to the first
+# A trimmed column has metal 1 only at its track, so it takes its own contact there.
+proc alternate {xs odd_y even_y {trimmed 0}} {
+    foreach x $xs i [lsearch -all $xs *] {
+        if {$i % 2} {
+            if {$trimmed} {
+                MC $x $odd_y
+            }
+            V1 $x $odd_y
+        } else {
+            V1 $x $even_y
+        }
+    }
 }
 
 # Read one layer's rectangles back from a saved cell
@@ -331,20 +333,9 @@ proc half {side} {
     V2 $x_tank_spine $t_t
     HW m2 $t_lo [expr {[lindex $m4c 1] - 0.2}] [expr {[lindex $m4c end-1] + 0.2}] 0.3
     HW m2 $t_lo [expr {[lindex $mac 0] - 0.1}] [expr {[lindex $mac 1] + 0.4}] 0.8
-    foreach x $m2c i [lsearch -all $m2c *] {
-        V1 $x [expr {$i % 2 ? $t_t : $t_vdd}]
-    }
-    foreach x $m4c i [lsearch -all $m4c *] {
-        if {$i % 2} {
-            MC $x $t_lo
-            V1 $x $t_lo
-        } else {
-            V1 $x $t_t
-        }
-    }
-    foreach x $mac i [lsearch -all $mac *] {
-        V1 $x [expr {$i % 2 ? $t_lo : $t_vdd}]
-    }
+    alternate $m2c $t_t $t_vdd
+    alternate $m4c $t_lo $t_t 1
+    alternate $mac $t_lo $t_vdd
 
     # Tracks of the n row: drains above, sources below
     set n_off [expr {([lindex $coly(core_mx) 0] + [lindex $coly(core_mx) 1]) / 2.0}]
@@ -355,17 +346,8 @@ proc half {side} {
     HW m2 $n_d [expr {$x_rf - 0.3}] [expr {[lindex $mxc end-1] + 0.2}] 0.3
     HW m2 $n_d [expr {[lindex $mbc 0] - 0.3}] [expr {[lindex $mbc 2] + 0.45}] 0.7
     HW m2 $n_s [expr {[lindex $mxc 0] - 0.3}] [expr {[lindex $mbc end] + 0.3}] 0.7
-    foreach x $mxc i [lsearch -all $mxc *] {
-        if {$i % 2} {
-            MC $x $n_d
-            V1 $x $n_d
-        } else {
-            V1 $x $n_s
-        }
-    }
-    foreach x $mbc i [lsearch -all $mbc *] {
-        V1 $x [expr {$i % 2 ? $n_s : $n_d}]
-    }
+    alternate $mxc $n_d $n_s 1
+    alternate $mbc $n_s $n_d
 
     # Feedback resistor and active resistor between x and g
     set mr_y [expr {$y_nmos - 0.155}]
