@@ -56,8 +56,8 @@ _mode                                                      mode tone off the eve
 ========= ================================================ ==================================
 
 The noise figure is an estimate with three parts, each printed in dBc/Hz and added as powers
-into pn_1mhz_dbc. The bench runs at the deck's code parameter (4, the code nearest 900 MHz at tt, unless a row sets it) and
-vctrl = vdd/2. ngspice has no periodic noise analysis, so the tank part takes the tank noise
+into pn_1mhz_dbc. The bench runs at the deck's code parameter (4, the code nearest 900 MHz at
+tt, unless a row sets it) and vctrl = vdd/2. ngspice has no periodic noise analysis, so the tank part takes the tank noise
 current from the output noise of the linearised circuit over the tank impedance, and
 L = i_n^2 / (4 V0^2 C^2 (2 pi 1 MHz)^2), with V0 the differential peak and C the differential
 tank capacitance.

@@ -1,9 +1,9 @@
 Code 0 too high at ff_cold
 ==========================
 
-The first cut missed f_bottom at ff_cold, and the drawn core nearly lost it again. Code 0 at vctrl = 0 ran at 653.6 MHz against the
-specification's 600 MHz, and the 20 mismatch samples there spread from 577 MHz to 731 MHz, with
-18 above the limit. The lowest top over the highest bottom was 1235 / 654 = 1.89, so no shift of
+The first cut missed f_bottom at ff_cold, and the drawn core nearly lost it again. Code 0 at
+vctrl = 0 ran at 653.6 MHz against the specification's 600 MHz, and the 20 mismatch samples there
+spread from 577 MHz to 731 MHz, with 18 above the limit. The lowest top over the highest bottom was 1235 / 654 = 1.89, so no shift of
 the whole plan could meet both ends.
 
 The cause was twofold. The code-0 bias rises by 25% in frequency from tt to ff_cold (constant-gm
