@@ -60,7 +60,8 @@ active_inductor  M2 (pfet, 200/0.15) returns current to the terminal t, M4 (pfet
                  M4 below vdd. 12 DAC units bias x and 3 the replica.
 cross_pair       nfet_01v8_lvt pair (20/0.15) with a 24-unit nfet tail on vn.
 varactor         4.4 pF MIM from the tank to ten cap_var_lvt cells (20/0.5) with the
-                 well on vctrl and the gate biased at 0.6 vdd by a 3 kohm divider.
+                 well on vctrl and the gate biased near vdd/2 + 0.2 V by a divider
+                 on a diode-connected lvt nfet, which follows the process corner.
 reference        Constant-gm reference with res_high_po, start-up and enable. Its ratio
                  pair is 4 against 16 pfets of 8/1 um and its nfet mirror 16/2 um. It
                  sinks 59.2 uA from the DAC at tt, 38.4 uA at ss_cold and 60.0 uA at

@@ -35,26 +35,26 @@ Band edges
 ======== ==== ======= ========= ======= ======= ===========
 Corner   Code f(0)    f(vdd/2)  f(vdd)  Span    f(vdd/2) at
 ======== ==== ======= ========= ======= ======= ===========
-tt       0    455     540       615     29.9%   53%
-tt       1    566     660       742     27.0%   53%
-tt       7    887     1046      1179    28.3%   55%
-tt       14   1066    1276      1422    28.6%   59%
-tt       15   1086    1301      1447    28.5%   60%
-ss_hot   0    383     475       505     27.4%   76%
-ss_hot   1    476     576       613     25.2%   73%
-ss_hot   7    762     927       990     26.0%   72%
-ss_hot   14   946     1143      1210    24.5%   75%
-ss_hot   15   970     1170      1236    24.1%   75%
-ss_cold  0    382     482       514     29.4%   76%
-ss_cold  1    478     586       623     26.4%   74%
-ss_cold  7    765     917       983     24.9%   70%
-ss_cold  14   911     1105      1190    26.6%   70%
-ss_cold  15   928     1128      1214    26.7%   70%
-ff_cold  0    554     610       773     32.9%   25%
-ff_cold  1    686     759       944     31.6%   28%
-ff_cold  7    1071    1207      1452    30.1%   36%
-ff_cold  14   1270    1458      1744    31.4%   40%
-ff_cold  15   1290    1483      1771    31.5%   40%
+tt       0    454     530       611     29.5%   49%
+tt       1    564     651       738     26.7%   50%
+tt       7    885     1036      1175    28.2%   52%
+tt       14   1064    1267      1418    28.6%   57%
+tt       15   1084    1292      1444    28.4%   58%
+ss_hot   0    381     449       500     27.1%   57%
+ss_hot   1    473     549       608     25.0%   57%
+ss_hot   7    757     893       985     26.2%   60%
+ss_hot   14   939     1110      1206    24.9%   64%
+ss_hot   15   963     1136      1232    24.5%   64%
+ss_cold  0    380     447       510     29.2%   51%
+ss_cold  1    476     550       620     26.3%   52%
+ss_cold  7    762     877       979     24.9%   53%
+ss_cold  14   906     1064      1186    26.8%   57%
+ss_cold  15   923     1087      1209    26.9%   57%
+ff_cold  0    554     632       770     32.8%   36%
+ff_cold  1    686     785       941     31.4%   39%
+ff_cold  7    1071    1238      1448    30.0%   44%
+ff_cold  14   1270    1498      1741    31.3%   48%
+ff_cold  15   1289    1523      1769    31.4%   49%
 ======== ==== ======= ========= ======= ======= ===========
 
 Frequencies are in MHz. The span is (f(vdd) - f(0)) over their mean, and the last column is
@@ -69,10 +69,10 @@ I(code) = 1 + x code.
 ======== ============== ================ =====================
 Corner   a, codes 0-1   a, codes 14-15   f(15, vdd) / f(0, 0)
 ======== ============== ================ =====================
-tt       0.43           0.31             3.18
-ss_hot   0.41           0.37             3.23
-ss_cold  0.41           0.32             3.18
-ff_cold  0.47           0.27             3.20
+tt       0.43           0.32             3.18
+ss_hot   0.43           0.38             3.23
+ss_cold  0.44           0.34             3.18
+ff_cold  0.46           0.27             3.19
 ======== ============== ================ =====================
 
 What the numbers say
@@ -82,17 +82,16 @@ The drawn core costs reach. On the schematic core the same plan gave 3.62 to 3.7
 extraction adds fixed capacitance on the tank and on the gyrator's internal nodes, which lowers
 every band and cuts the fine tuning from 31% to 42% of centre to 24% to 33%. The reach is now
 3.18 to 3.23 at every corner, below the plan's 3.5, and the plan closes only because the new
-reference narrowed the corner spread: the lowest top is 1214 MHz at ss_cold and the highest
-bottom 554 MHz at ff_cold, a ratio of 2.19 against the 2.0 that f_top and f_bottom need.
+reference narrowed the corner spread: the lowest top is 1209 MHz at ss_cold and the highest
+bottom 554 MHz at ff_cold, a ratio of 2.18 against the 2.0 that f_top and f_bottom need.
 
 The unit over base ratio cannot grow to buy reach back. Bands 0 and 1 overlap by 23.9% at
 ss_hot at x = 0.6 (pair bench, sign-off run), and a base of 4 units (x = 0.75) gave 10.6%.
 
-The position of f(vdd/2) is 53% to 60% at tt, 70% to 76% at both slow corners and 25% to 40% at
-ff_cold, so the 25% to 75% budget is missed at code 0 at both slow corners and sits on its edge
-at code 0 at ff_cold. A run of ss_cold and ff_cold at 1.8 V gave 73% and 25% at code 0, so the
-position follows the process corner of the varactor and the tank, not the supply, and the fixed
-0.6 vdd gate bias cannot be trimmed to serve both (design note on f(vdd/2)).
+The position of f(vdd/2) is 49% to 58% at tt, 51% to 64% at the slow corners and 36% to 49%
+at ff_cold, inside the 25% to 75% budget. The varactor gate bias follows the nfet corner
+through a diode-connected lvt nfet under its divider (design note on f(vdd/2)), where the
+fixed 0.6 vdd of the earlier passes gave 70% to 76% at the slow corners and 25% at ff_cold.
 
 Plot
 ----

@@ -7,13 +7,14 @@ set size(ma) {w 8 l 0.6 nf 2}
 set size(mx) {w 4 l 0.5 nf 12}
 set size(mb) {w 4 l 0.5 nf 3}
 set size(mr) {w 0.42 l 1 nf 1}
+set size(md) {w 0.84 l 0.15 nf 1}
 set size(pair) {w 5 l 0.15 nf 7}
 set size(mt) {w 4 l 0.5 nf 24}
 set res_width 0.35
 set rf_length 2
 set rb_length 0.6
-set r1_length 4
-set r2_length 6.5
+set r1_length 9
+set r2_length 1.5
 set mim_side 47
 set var_width 20
 set var_length 0.5
@@ -233,6 +234,7 @@ device core_pair ${pdk}nfet_01v8_lvt [dict merge {guard 1 full_metal 1} $size(pa
 columns core_pair
 device core_cv ${pdk}cap_var_lvt [list w $var_width l $var_length nf $var_per_row botc 0 guard 0 full_metal 1]
 columns core_cv
+mos core_md ${pdk}nfet_01v8_lvt [concat $size(md) botc 0]
 device core_rf ${pdk}res_high_po_0p35 [list w $res_width l $rf_length guard 1 full_metal 1]
 device core_rb ${pdk}res_high_po_0p35 [list w $res_width l $rb_length guard 1 full_metal 1]
 device core_r1 ${pdk}res_high_po_0p35 [list w $res_width l $r1_length guard 1 full_metal 1]
@@ -270,7 +272,7 @@ load core
 box values 0 0 0 0
 
 # Cell extents
-foreach c {m2 m4 ma mx mb mt mr pair rf rb r1 r2 cm} {
+foreach c {m2 m4 ma mx mb mt mr md pair rf rb r1 r2 cm} {
     lassign $bbox(core_$c) x1 y1 x2 y2
     set half_w($c) $x2
     set half_h($c) $y2
@@ -476,8 +478,11 @@ proc half {side} {
     V2 $x_wv $vctrl_y
     VW m3 $x_wv $vctrl_y $y_cv2
 
-    # Bias divider of the varactor gates: R2 from vss, RB to g, R1 to vdd
-    set y_r2 [expr {$y_bottom + 0.7 + $half_h(r2)}]
+    # Bias divider of the varactor gates: MD from vss, R2 to it, RB to g, R1 to vdd
+    # MD sits clear of the vctrl bus, so that its drain can rise on metal 2.
+    set y_md [expr {$y_bottom + 1.1 + $half_h(md)}]
+    set y_r2 [expr {$y_md + $half_h(md) + $half_h(r2)}]
+    place core_md $x_res $y_md
     set y_rb [expr {$y_r2 + $half_h(r2) + $half_h(rb)}]
     set y_r1 [expr {$y_rb + $half_h(rb) + $half_h(r1)}]
     place core_r2 $x_res $y_r2
@@ -507,7 +512,18 @@ proc half {side} {
     HW m2 $rb_hi [expr {$x_res - 0.5}] $x_res 0.36
     HW m3 $rb_hi $x_link [expr {$x_res - 0.5}] 0.4
     VW m1 $x_res $r1_hi [lindex $rail_vdd 0] 0.26
-    VW m1 $x_res $y_bottom $r2_lo 0.26
+
+    # MD gate and drain to the foot of R2, source and ring down to the guard ring
+    lassign $cols(core_md) x_source x_drain
+    lassign $coly(core_md) d1 d2
+    lassign $strap_top(core_md) a b g_y
+    VW m1 $x_res [expr {$y_md + $g_y}] $r2_lo 0.26
+    V1 $x_res $r2_lo
+    V1 [expr {$x_res + $x_drain}] [expr {$y_md + ($d1 + $d2) / 2.0}]
+    VW m2 [expr {$x_res + $x_drain}] [expr {$y_md + ($d1 + $d2) / 2.0}] $r2_lo 0.26
+    HW m2 $r2_lo $x_res [expr {$x_res + $x_drain + 0.13}] 0.36
+    VW m1 [expr {$x_res + $x_source}] $y_bottom [expr {$y_md + $d1}] 0.23
+    MC [expr {$x_res + $x_source}] [expr {$y_md - $half_h(md)}]
 }
 
 half 1

@@ -55,16 +55,22 @@ C {devices/lab_pin.sym} 1280 130 0 1 {name=l31 lab=vctrl}
 C {devices/lab_pin.sym} 1240 120 0 0 {name=l32 lab=vss}
 T {ten repeated 20 x 0.5 um cells, short gates for a low series R} 200 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RB W=0.35 L=0.6 model=res_high_po spiceprefix=X mult=1}
-T {1.7 kohm in series with a 3 kohm divider, so the gate bias settles in about 25 ns; 0.6 um keeps the drawn body at the 0.35 um minimum} 30 270 0 0 0.2 0.2 {}
+T {1.6 kohm to the gate; with the divider and diode behind it the gate settles in about 25 ns} 30 270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l33 lab=g}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l34 lab=mid}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R1 W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R1 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 270 0 1 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l37 lab=mid}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 450 0 0 {name=R2 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 450 0 0 {name=R2 W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 420 0 1 {name=l39 lab=mid}
-C {devices/lab_pin.sym} 300 480 0 1 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 300 480 0 1 {name=l40 lab=ref}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l41 lab=vss}
-T {divider puts mid at 0.6 vdd, the C-V midpoint near vctrl = vdd/2} 340 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 600 0 0 {name=MD L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 300 570 0 1 {name=l42 lab=ref}
+C {devices/lab_pin.sym} 260 600 0 0 {name=l43 lab=ref}
+C {devices/lab_pin.sym} 300 630 0 1 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 300 600 0 1 {name=l45 lab=vss}
+T {Diode-connected short lvt nfet near its zero-temperature-coefficient current. Its threshold moves with the nfet corner, as the cap_var_lvt C-V midpoint does, and the divider passes about 80% of that shift to the gate.} 340 560 0 0 0.2 0.2 {}
+T {Divider and diode put mid near vdd/2 + 0.2 V at tt with 71 uA from vdd} 340 400 0 0 0.2 0.2 {}
