@@ -206,7 +206,8 @@ of the first cut.
      - the stretch figure read about 28 dB too good
      - The noise bench adds the bias term. Larger reference and DAC devices; a filter on vn
        only within the start-up split.
-     - Noise bench at tt: bias term -73.4 dBc/Hz at code 4 after the second pass (schematic),
-       against the plan's -91 dBc/Hz (pending rows bias_noise_budget and
-       phase_noise_extracted; design note on bias noise).
+     - Noise bench at tt, code 4, extracted core: bias term -78.9 dBc/Hz and total
+       -78.9 dBc/Hz against the tank's -100.6 dBc/Hz, so the estimate now carries the bias.
+       The plan's -91 dBc/Hz for the bias term is missed after three attempts (pending row
+       bias_noise_budget; design note on bias noise).
 
