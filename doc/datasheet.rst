@@ -96,7 +96,8 @@ ff_cold   15   5.93    8.71     0.43     3.60 GHz  none below 10 GHz
 L, Rs and Q are taken at 100 MHz. The negative real part above the carrier at the slow corner
 cancels some common-mode loss, so the tank's common mode is checked at code 15 at ss_cold and
 ff_cold in every sign-off run: its largest component off the even harmonics of f0 is at most
--49.1 dB below the differential fundamental (project row common_mode_spurs, extracted core).
+-47.8 dB below the differential fundamental (project row common_mode_spurs, sign-off run,
+extracted core).
 
 Typical curves
 --------------

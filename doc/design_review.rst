@@ -31,8 +31,10 @@ fix. The last column says whether the first cut shows it yet.
      - blocks search_margin
      - Varactor gate coupled through a MIM of at least five times its Cmax and biased from its
        own res_high_po divider. Target f(vdd/2) between 25% and 75% of the band.
-     - First cut: band at vctrl_frac 0, 0.5 and 1 at ss_cold and ff_cold, position recorded.
-       The model's position print comes with the model.
+     - ``make plan`` on the extracted core with the gate divider on a diode-connected lvt
+       nfet that follows the process corner: f(vdd/2) at 36% to 64% of its band over every
+       corner and codes 0, 1, 7, 14 and 15 (the fixed 0.6 vdd divider gave 25% to 76%). The
+       model's position print comes with the model.
    * - DR3
      - No growth budget for start-up. At code 0, ss_cold a loop gain of 2 fits 200 ns only
        for a tank Q up to about 20, and the seed decays while the bias ramps up.
@@ -52,7 +54,7 @@ fix. The last column says whether the first cut shows it yet.
        and ff_cold: the real part goes negative above the carrier at ss_cold (from 0.68 GHz at
        code 15), not at ff_cold, where it stays positive to 10 GHz; self-resonance at code 15
        is 2.75 GHz at ss_cold. Project row common_mode_spurs (code 15, ss_cold and ff_cold,
-       vctrl 0 and vdd): at most -49.1 dB off the even harmonics, extracted core.
+       vctrl 0 and vdd): at most -47.8 dB off the even harmonics, extracted core (sign-off run).
    * - DR5
      - The model was compared only at vctrl = vdd/2, where its tuning term is 1, and one
        tuning depth for all bands gave 5.7% overlap where transistors give 24.7%.

@@ -85,7 +85,7 @@ every band and cuts the fine tuning from 31% to 42% of centre to 24% to 33%. The
 reference narrowed the corner spread: the lowest top is 1209 MHz at ss_cold and the highest
 bottom 554 MHz at ff_cold, a ratio of 2.18 against the 2.0 that f_top and f_bottom need.
 
-The unit over base ratio cannot grow to buy reach back. Bands 0 and 1 overlap by 23.9% at
+The unit over base ratio cannot grow to buy reach back. Bands 0 and 1 overlap by 23.0% at
 ss_hot at x = 0.6 (pair bench, sign-off run), and a base of 4 units (x = 0.75) gave 10.6%.
 
 The position of f(vdd/2) is 49% to 58% at tt, 51% to 64% at the slow corners and 36% to 49%

@@ -47,5 +47,5 @@ ss_cold, code 15.
 
 The plan still closes without the reach, because the new reference narrowed the corner spread:
 the lowest top over the highest bottom is 2.18. x cannot grow further without losing the band 0
-to 1 overlap (23.9% at ss_hot at x = 0.6), a longer gyrator costs the tank its headroom at
+to 1 overlap (23.0% at ss_hot at x = 0.6 in the sign-off run), a longer gyrator costs the tank its headroom at
 ss_cold, and a smaller pair trades the bottom end's margin for the top's.

@@ -33,6 +33,11 @@ Attempts
    run from 1211.5 MHz to 1264.1 MHz. Met, with about 1% to spare at both ends. Band 0 to 1
    overlap limits the unit over base ratio: 4 base units instead of 5 gave 10.6% at ss_hot.
 
+With the varactor gate bias that follows the process corner (design note on f(vdd/2)), the
+sign-off run gives f(0, 0) at 553.6 MHz at ff_cold with the samples up to 581.3 MHz, and
+f(15, vdd) at 1209.5 MHz at ss_cold and 1232.0 MHz at ss_hot with the samples from
+1210.1 MHz (extracted core).
+
 Runs of attempts 2 and 3: ``signoff sim signoff/plavix.toml band --corner ff_cold --samples 20
 --at code=0 --at vctrl_frac=0`` and the same at ss_hot for code 15 at vctrl_frac = 1, on the
 schematic core for attempt 2 and on the extracted core for attempt 3.

@@ -49,7 +49,9 @@ samples). The rows hold: f_bottom_mismatch and f_top_mismatch are met on the ext
 about 1% to spare. The next levers are more area in the reference's ratio pair and in the
 DAC's elements. Both need more reference current to keep the start-up inside the 60 ns that the
 start-up split allows (58.6 ns at ss_hot now), and the reference and DAC already take 0.93 mW against their
-0.5 mW (design note 'Reference and DAC power'), so the budget is left unmet at 3.0%.
+0.5 mW (design note 'Reference and DAC power'), so the budget is left unmet at 3.0%. The
+sign-off run after the varactor bias change draws other samples and gives 2.75% at code 0 and
+0.99% at code 15, with the worst samples at 581.3 MHz and 1210.1 MHz.
 
 Runs: ``build/venv/bin/python benches/mismatch_split.py <sample folder> --seeds 8`` on a sample
 of ``signoff sim signoff/plavix.toml band --corner ff_cold --samples 2 --at code=0 --at

@@ -73,5 +73,5 @@ with a half-width output copy (479 uW). Its DAC term is 2.56% and its bias noise
 1208 MHz, so it gives back the mismatch spread that f_bottom_mismatch needs. The committed
 design stays, and the budget is left unmet at 0.93 mW. A DAC whose charge follower turns off at
 a point set by the selected code, or more area in the DAC's pfet cells, would be needed to meet
-it together with the spread and the settling. The macro as a whole takes 11.5 mW against the
-18 mW budget and the 20 mW limit (whole bench, tt, code 15, extracted core).
+it together with the spread and the settling. The macro as a whole takes 11.2 mW against the
+18 mW budget and the 20 mW limit (whole bench, tt, code 15, extracted core, sign-off run).

@@ -38,29 +38,29 @@ schematics.
 |---|---|---|---|---|
 | Divide ratio, codes 0, 7 and 15, vctrl = vdd/2, tt | 7.98 to 8.02 | 8.000 | tt | extracted |
 | Divide ratio, code 15, vctrl = vdd | 7.98 to 8.02 | 8.000 | every corner | extracted |
-| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 60.6 ns | ss_hot | extracted |
-| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 43.5 ns | ss_hot | extracted |
-| Start-up, code 0, 20 samples | at most 200 ns | 60.3 ns | ss_cold | extracted |
-| Start-up growth rate, code 0, vctrl = 0 (project row) | at least 1e8 /s | 3.9e8 /s nominal, 2.7e8 /s over 20 samples | ss_cold | extracted |
-| Code 15 at vctrl = vdd | at least 1200 MHz | 1214.0 MHz | ss_cold | extracted |
-| Code 0 at vctrl = 0 | at most 600 MHz | 554.3 MHz | ff_cold | extracted |
-| Code 15 at vctrl = vdd, 20 samples | at least 1200 MHz | 1211.5 MHz | ss_hot | extracted |
-| Code 0 at vctrl = 0, 20 samples | at most 600 MHz | 594.2 MHz | ff_cold | extracted |
+| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 59.2 ns | ss_hot | extracted |
+| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 43.6 ns | ss_hot | extracted |
+| Start-up, code 0, 20 samples | at most 200 ns | 56.0 ns | ss_cold | extracted |
+| Start-up growth rate, code 0, vctrl = 0 (project row) | at least 1e8 /s | 4.0e8 /s nominal, 3.8e8 /s over 20 samples | ss_cold | extracted |
+| Code 15 at vctrl = vdd | at least 1200 MHz | 1209.5 MHz | ss_cold | extracted |
+| Code 0 at vctrl = 0 | at most 600 MHz | 553.6 MHz | ff_cold | extracted |
+| Code 15 at vctrl = vdd, 20 samples | at least 1200 MHz | 1210.1 MHz | ss_hot | extracted |
+| Code 0 at vctrl = 0, 20 samples | at most 600 MHz | 581.3 MHz | ff_cold | extracted |
 | Narrower band span, pairs 0-1 and 7-8 | at least 10% | 24.9% | ss_cold | extracted |
-| Overlap, pairs 0-1 and 7-8 | at least 20% | 23.9% | ss_hot, pair 0-1 | extracted |
-| Span and overlap, pair 7-8, 20 samples | 10% and 20% | 27.6% and 87.7% | tt | extracted |
-| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1374 mV | ss_cold | extracted |
-| Power, code 15, vctrl = vdd | at most 20 mW | 11.5 mW | tt | extracted |
+| Overlap, pairs 0-1 and 7-8 | at least 20% | 23.0% | ss_hot, pair 0-1 | extracted |
+| Span and overlap, pair 7-8, 20 samples | 10% and 20% | 27.6% and 87.9% | tt | extracted |
+| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1387 mV | ss_cold | extracted |
+| Power, code 15, vctrl = vdd | at most 20 mW | 11.2 mW | tt | extracted |
 | Reference start-up from zero current | at most 100 ns | 43.4 ns | ss_hot | schematic |
 | Buffer loop phase margin | at least 45 deg | 74.0 deg | ss_cold | schematic |
 | Divider at 2.5 GHz (project row) | 7.98 to 8.02 | 8.000 | every corner | schematic |
-| Tank common mode off the even harmonics, code 15 (project row) | at most -40 dB | -49.1 dB | ss_cold | extracted |
-| Phase noise at 1 MHz, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | not measured | tt | extracted |
+| Tank common mode off the even harmonics, code 15 (project row) | at most -40 dB | -47.8 dB | ss_cold | extracted |
+| Phase noise at 1 MHz, code 4, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | -78.9 dBc/Hz, missed | tt | extracted |
 | Core area (`signoff/core.toml`) | at most 20000 um2 | 10646 um2 | layout | drawn |
 
-The phase-noise bench does not find an operating point on the extracted core and is cut off
-after 4 minutes. On the schematic core of the previous pass it gave -73.4 dBc/Hz, most of it
-from the bias (design note on bias noise). The sign-off table prints "on the schematic" for the
+The phase-noise estimate is set by the bias: at code 4 the tank and pair give -100.6 dBc/Hz and
+the bias on vn -78.9 dBc/Hz, so the stretch row is missed (design note on bias noise). The
+sign-off table prints "on the schematic" for the
 macro rows because four of the macro's blocks are schematics; the run's notes show the core
 extracted. What is still missed, and why, is in `signoff/pending`, which `make test` prints.
 The frequency plan over the corners is in `doc/frequency_plan.rst`, the crossing corners in
