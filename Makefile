@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+# Magic's and xschem's kit files read these from the environment
+export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory'
 
