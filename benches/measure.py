@@ -25,10 +25,10 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, kind):
+    """Read a wrdata file written with wr_vecnames into its header and rows of numbers."""
     if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
+        raise MeasureError(f"no {kind} file {path}")
     with open(path) as handle:
         header = handle.readline().split()
         if len(header) < 2:
@@ -44,14 +44,19 @@ def read_waves(path):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
+    if rows and not np.all(np.isfinite(np.array(rows))):
+        raise MeasureError(f"{path}: a value is not finite")
+    return [name.lower() for name in header], rows
+
+
+def read_waves(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    names, rows = read_table(path, "waveform")
     if len(rows) < 10:
         raise MeasureError(f"{path}: only {len(rows)} samples")
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a sample is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    names = [name.lower() for name in header]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
@@ -434,19 +439,10 @@ def power_sum(parts):
 
 def read_point(path):
     """Read a one-row wrdata file of an operating point, whatever its first column."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no operating point file {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+    names, rows = read_table(path, "operating point")
+    if len(rows) != 1:
         raise MeasureError(f"{path}: expected a header and one row")
-    try:
-        values = [float(field) for field in lines[1]]
-    except ValueError:
-        raise MeasureError(f"{path}: not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"{path}: a value is not finite")
-    return {name.lower(): value for name, value in zip(lines[0], values)}
+    return dict(zip(names, rows[0]))
 
 
 def check_operating_point(folder):
