@@ -15,9 +15,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/plavix.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all setup netlists test unit signoff typical plan figures divider-sweep inductor clean
+.PHONY: all setup netlists logic test unit signoff typical plan figures divider-sweep inductor clean
 
-all: netlists layout core-netlist
+all: netlists layout core-netlist logic
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem/raw $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem/raw $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/raw/$*.spice > $@
+
+# Search logic and the real-number model, compiled in Icarus
+LOGIC_SOURCES := model/plavix_vco_model.sv rtl/plavix_search.sv
+
+logic: build/logic/search_sweep.vvp
+
+build/logic/search_sweep.vvp: $(LOGIC_SOURCES) tb/search_sweep.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
 
 # Drawn core: Magic script into build/layout, and the netlist that LVS compares it with
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

@@ -1,0 +1,81 @@
+// Plavix VCO real-number model
+`timescale 1ns / 1fs
+
+module plavix_vco_model #(
+  // Band plan, fixed by the band DAC's cell counts
+  parameter real X = 0.6,
+  parameter real VDD_NOMINAL = 1.8,
+
+  // Fitted at each corner by the model bench
+  parameter real F0_MHZ = 470.0,
+  parameter real A1 = 0.5,
+  parameter real A2 = -0.04,
+  parameter real KV = 0.1,
+  parameter real M0 = 0.1,
+  parameter real M1 = 0.03,
+  parameter real V0 = 0.9,
+  parameter real VS = 0.5,
+
+  // Enable to the first divided edge: reference, DAC and tank growth
+  parameter real START_NS = 60.0
+) (
+  input  logic       en,
+  input  logic [3:0] code,
+  input  real        vctrl,
+  input  real        vdd,
+  output logic       div
+);
+
+  real f_mhz;
+  real enabled_at;
+
+  // Relative bias current of the active inductors and the tail
+  function automatic real current(input logic [3:0] band);
+    return 1.0 + X * band;
+  endfunction
+
+  // Varactor share of the tank, which grows with the inductor bias
+  function automatic real depth(input logic [3:0] band);
+    return M0 + M1 * current(band);
+  endfunction
+
+  // Tank capacitance relative to the fixed part
+  function automatic real capacitance(input logic [3:0] band, input real v);
+    return 1.0 + depth(band) * $tanh((V0 - v) / VS);
+  endfunction
+
+  // Band centre at vctrl = vdd/2
+  function automatic real centre_mhz(input logic [3:0] band, input real supply);
+    real log_current;
+    log_current = $ln(current(band));
+    return F0_MHZ * $exp(A1 * log_current + A2 * log_current * log_current)
+           * (1.0 + KV * (supply - VDD_NOMINAL));
+  endfunction
+
+  function automatic real frequency_mhz(input logic [3:0] band, input real v, input real supply);
+    return centre_mhz(band, supply) * $sqrt(capacitance(band, supply / 2.0) / capacitance(band, v));
+  endfunction
+
+  // Divide by 8: div toggles every four VCO periods
+  // The inputs are read once a half period, so a code step takes effect at the next div edge.
+  always begin
+    if (!en) begin
+      div = 1'b0;
+      f_mhz = 0.0;
+      @(posedge en);
+      enabled_at = $realtime;
+    end else if ($realtime < enabled_at + START_NS) begin
+      div = 1'b0;
+      #(enabled_at + START_NS - $realtime);
+    end else begin
+      f_mhz = frequency_mhz(code, vctrl, vdd);
+      if (f_mhz > 1.0) begin
+        #(4.0e3 / f_mhz);
+        if (en) div = ~div;
+      end else begin
+        @(code, vctrl, vdd, en);
+      end
+    end
+  end
+
+endmodule
