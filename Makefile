@@ -2,8 +2,9 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-# Magic's and xschem's kit files read these from the environment
-export PDK_ROOT PDK
+FLOW_HOME ?= /opt/orfs/flow
+# Magic's and xschem's kit files and the flow script read these from the environment
+export PDK_ROOT PDK FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory'
 
@@ -15,7 +16,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/plavix.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all setup netlists logic test unit signoff typical plan figures divider-sweep inductor clean
+.PHONY: all setup netlists logic test unit signoff typical plan figures divider-sweep inductor clean \
+	datasheet-runs datasheet-plots datasheet-tables
 
 all: netlists layout core-netlist logic
 
@@ -110,6 +112,31 @@ figures: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plan_table.py build/plan/spec/values.csv
 	$(PYTHON) doc/plot_plan.py build/plan/spec/values.csv doc/band_edges.png
+
+# Datasheet runs outside CI: tuning curves, start-up, phase noise by code, power and power-down
+# signoff sim exits non-zero where a sweep takes f_top and f_bottom at every point; the plot
+# scripts then stop on any point that is missing.
+datasheet-runs: setup netlists layout core-netlist
+	-signoff sim $(CONFIG) band --corner tt --samples 0 -j 4 --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	  --at vctrl_frac=0,0.25,0.5,0.75,1 --out build/bands/tt
+	-signoff sim $(CONFIG) band --corner ss_cold,ff_cold --samples 0 -j 2 --at code=0 --at vctrl_frac=0 --out build/bands/low
+	-signoff sim $(CONFIG) band --corner ss_cold,ff_cold --samples 0 -j 2 --at code=15 --at vctrl_frac=1 --out build/bands/high
+	-signoff sim $(CONFIG) startup --corner ss_cold --samples 0 -j 1 --at code=0 --at vctrl_frac=0 --out build/startup_code0
+	-for code in 0 7 15; do signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --at code=$$code --out build/noise/code_$$code; done
+	signoff sim $(CONFIG) whole --corner tt --samples 0 -j 3 --at code=0,7,15 --at vctrl_frac=0.5 --out build/whole_tt
+	signoff sim benches/datasheet.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out build/powerdown
+
+datasheet-plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plot_bands.py build/bands/tt build/bands/low build/bands/high
+	$(PYTHON) doc/plot_startup.py build/startup_code0
+	$(PYTHON) doc/plot_noise.py build/noise/code_0 build/noise/code_7 build/noise/code_15
+
+# Datasheet tables from the last sign-off run of make test
+datasheet-tables: setup
+	$(PYTHON) doc/spec_table.py "the sign-off run of make test" doc/spec_figures.rst \
+	  build/signoff/plavix/spec/values.csv signoff/plavix.toml build/signoff/core/spec/values.csv signoff/core.toml
+	$(PYTHON) doc/model_table.py "the sign-off run of make test" build/signoff/plavix/spec/model doc/model_parameters.rst
 
 # Divider over frequency at ss_cold
 divider-sweep: setup netlists

@@ -53,7 +53,29 @@ common    whole macro kicked, 80 ns, tank nodes saved      f0_mhz, cm_odd_db (la
 _mode                                                      mode tone off the even harmonics of
                                                            f0), cm_even_db, both over the
                                                            differential fundamental
+powerdown whole macro from power-up with en low, 40 us,    idle_ua over the last 5 us,
+          ``uic`` (``benches/datasheet.toml``, outside CI) idle_drift_pct against the 5 us
+                                                           before
+model     command (``model/fit.py``): 40 kicked 40 ns      fit and held-out errors, residuals
+          runs of the whole macro in one ngspice process,  at codes 2 to 4, span and overlap
+          then the search in Icarus on the fitted model    of all bands, search margin and
+                                                           position for 900 MHz, reach misses
+logic     command (``tb/run_logic.sh``): the search        failures, unknown_outputs,
+          testbench and the reset test in Icarus           unknown_div_flops
+flow      command (``flow/run.sh``): the stock OpenROAD    setup and hold slack at three
+          flow on the search, then timing and layout       Liberty corners and the worst,
+          checks of the routed design                      route_violations,
+                                                           antenna_violations, cell count
+                                                           and area
 ========= ================================================ ==================================
+
+The model bench runs every point with a 20 ps maximum step instead of the band bench's 10 ps,
+which halves its time. At tt, code 15, vctrl = vdd it reads 0.17% low against the 10 ps run.
+The fit points are codes 0, 5, 10 and 15 at vctrl = 0, vdd/2 and vdd, codes 0 and 15 at vdd/4
+and 3 vdd/4, and code 7 at vdd/2 with the supply 0.09 V above and below the corner's. The
+comparison uses the other 12 codes at vdd/2, the band edges of codes 1, 7, 8 and 14, and code 7
+at vdd/4 and 3 vdd/4, and prints the worst error of each set and the worst of all three as
+agree_error_pct. A point that does not hold its oscillation stops the bench with an error.
 
 The noise figure is an estimate with three parts, each printed in dBc/Hz and added as powers
 into pn_1mhz_dbc. The bench runs at the deck's code parameter (4, the code nearest 900 MHz at
@@ -74,11 +96,11 @@ the transient with vctrl raised. Both slopes must be positive, because the frequ
 the bias current and with vctrl.
 
 When a part cannot be measured, the measure says so on a plain line and prints no
-pn_1mhz_dbc. The first operating point converges only through ngspice's transient fallback,
-which the sign-off run notes. Each later noise run starts after a reset, because its operating
-point would otherwise start from the previous noise solution and take many minutes. On the
-extracted core the first operating point does not converge at all, so the sign-off run cuts the
-bench off after 4 minutes and prints the stretch row as not measured.
+pn_1mhz_dbc. The operating point comes from Newton with nodesets on the tank, the reference and
+vn, and the divider's TSPC stage outputs are tied to ground through noiseless 1 Gohm resistors,
+because their clock stands still at DC. The transient fallback is off, and the measure fails
+unless vn at the operating point lies within 2 mV of its mean over the carrier transient. Each
+later noise run starts after a reset.
 
 The start-up growth rate is taken from the running envelope of the tank difference, the largest
 value over the trailing period of the final oscillation, between 3% and 30% of the final

@@ -12,7 +12,10 @@ divide-by-8 gives div for the band-search counter.
 The core (both active inductors, the pair and tail, both varactors) is drawn in Magic
 (``layout/core.tcl``) and every macro figure simulates its capacitance-only extraction, with
 the reference, band DAC, buffers and divider as schematics with estimated wire loads. Figures
-from a bench that holds no core are schematic.
+from a bench that holds no core are schematic. The band search ``plavix_search`` is
+synthesisable SystemVerilog, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow,
+and the real-number model ``plavix_vco_model`` gives div against code, vctrl and vdd with its
+parameters fitted at each corner.
 
 Operating conditions
 --------------------
@@ -47,6 +50,39 @@ outp, outn  output         Buffered differential output, rated into 100 fF per s
 div         output, CMOS   outp divided by 8
 =========== ============== ==================================================================
 
+Band search
+-----------
+
+============= ============== ================================================================
+Port          Direction      Description
+============= ============== ================================================================
+clk           input          Reference clock, 32 MHz in every bench and in the flow
+rst_n         input          Asynchronous reset, active low. It clears every flop of both
+                             clock domains, with or without div running.
+start         input          A rising edge starts a search while busy is low. A start held
+                             through reset must fall before it counts.
+target[12:0]  input          Expected count, 2 x f in MHz at 32 MHz. It is taken at start.
+div           input          div of the macro
+code[3:0]     output         Band code, to the macro's code pins
+busy          output         High from start until the search ends
+done          output         High from the end of a search until the next start
+range_error   output         The target lies below the count at code 0 or above the count at
+                             code 15, or a window saw no div edges
+============= ============== ================================================================
+
+To tune the macro to a frequency f, you enable it, settle vctrl at vdd/2, set target to
+f x 512 / (8 x f_clk) (2 f in MHz at 32 MHz) and pulse start. You must hold vctrl at vdd/2
+until done rises, because the search matches the band at that voltage. The search waits 16
+reference cycles after each code change, counts div for 512 cycles, sets the code bits from
+the top down and clears a bit when the count exceeds the target, then measures the final code
+and the code above it and keeps the one whose count is nearer. A search takes 3192 reference
+cycles (about 100 us at 32 MHz). One count is 0.056% of 900 MHz.
+
+If div stops, a window ends 16 cycles after it closes with a count of 0, so done still rises,
+with range_error set. A target outside the band plan gives code 0 or 15 with range_error set.
+At ss_cold the count at code 15 with vctrl at vdd/2 corresponds to about 1086 MHz, so a target
+above it gives code 15 with range_error set, although code 15 reaches 1200 MHz at vctrl = vdd.
+
 Blocks
 ------
 
@@ -73,6 +109,9 @@ buffer           MIM-coupled inverter (lvt pull-down) with 37 kohm res_high_po f
                  and an en footer.
 divider          Self-biased squaring driver, two inverters and three TSPC stages, with
                  an identical dummy driver on outn.
+plavix_search    867 cells of sky130_fd_sc_hd (8030 um2 of cells on an 18482 um2 die).
+                 The divided-clock counter registers the window's first edge and its
+                 carries into bits 4 and 8 one edge ahead, to meet 312.5 MHz.
 ================ ===================================================================
 
 Active inductor
@@ -99,7 +138,103 @@ ff_cold in every sign-off run: its largest component off the even harmonics of f
 -47.8 dB below the differential fundamental (project row common_mode_spurs, sign-off run,
 extracted core).
 
+Specification figures
+---------------------
+
+The table gives every row of the specification and of the project's own configuration with
+its minimum, its typical (tt) value and its maximum over the sign-off corners, and over the
+20 mismatch samples where a row has them. The source column says whether a figure comes from
+the model, a schematic run, a run with the extracted core, or the routed or drawn layout.
+``make datasheet-tables`` writes it from the last sign-off run of ``make test``.
+
+.. include:: spec_figures.rst
+
+Phase noise
+-----------
+
+The phase noise is a Leeson estimate from .noise of the tank and pair, with the bias (vn) and
+vctrl parts added as powers, at a 1 MHz offset, tt, vctrl = vdd/2 (noise bench, extracted
+core). ngspice has no periodic noise analysis. The power is the whole bench's at the same code
+and tt. FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), and FOM_T adds
+20 log10(TR / 10%) with the macro's tuning range TR of 104.3% at tt (454 MHz at code 0,
+vctrl = 0 to 1444 MHz at code 15, vctrl = vdd, band bench).
+
+===== ========= ======= ======= ======== ======= ======= ====== =======
+Code  f0 (MHz)  Tank    Bias    vctrl    Total   P (mW)  FOM    FOM_T
+===== ========= ======= ======= ======== ======= ======= ====== =======
+0     535.6     -96.0   -81.1   -119.8   -81.0   3.40    130.3  150.6
+7     1039.4    -101.4  -78.6   -118.1   -78.6   7.16    130.4  150.8
+15    1291.1    -101.9  -78.3   -117.5   -78.2   11.17   130.0  150.3
+===== ========= ======= ======= ======== ======= ======= ====== =======
+
+Phase noise parts and total in dBc/Hz at 1 MHz. Runs: ``make datasheet-runs`` (noise at
+codes 0, 7 and 15 and whole at the same codes, tt). The bias part sets the total at every
+code, so the specification's stretch row (at most -85 dBc/Hz) is missed. The design note on
+bias noise records the attempts.
+
+Supply current with en low
+--------------------------
+
+With en low the reference, band DAC, tail and buffers are off, but the divider's self-biased
+squaring drivers have no enable and sit at their trip point, and the varactors' gate-bias
+dividers in the core stay on. The current is taken from a 40 us transient from power-up with
+en low, averaged over its last 5 us (powerdown bench, ``benches/datasheet.toml``, code 15,
+vctrl = vdd/2, extracted core).
+
+========= ============ =================================
+Corner    Current (uA) Change over the last 10 us
+========= ============ =================================
+tt        372.5        +1.8%
+ss_hot    183.3        -0.1%
+ss_cold   111.0        +0.07%
+ff_cold   723.4        0.0%
+========= ============ =================================
+
+At tt about 231 uA flows in the divider and 142 uA in the core. You should switch vdd off
+where the macro must draw no current while disabled. The design note 'Supply current with
+en low' gives the cause and the fix.
+
+Model
+-----
+
+``model/plavix_vco_model.sv`` gives div = f / 8 with
+
+- I(code) = 1 + 0.6 code, the band DAC's current relative to its base,
+- f_centre = f0 exp(a1 ln I + a2 (ln I)^2) (1 + kv (vdd - 1.8 V)),
+- f = f_centre sqrt(C(vdd/2) / C(vctrl)), with C(v) = 1 + m tanh((v0 - v) / vs) and
+  m = m0 + m1 I(code).
+
+div starts 60 ns after en rises, stays low while en is low, and reads code, vctrl and vdd at
+every edge. The model bench fits the parameters by least squares at each corner from 18
+transistor runs of the macro and compares it with 22 runs that the fit did not use (benches,
+model). The parameters of the last sign-off run:
+
+.. include:: model_parameters.rst
+
 Typical curves
+--------------
+
+.. image:: band_tuning.png
+
+Frequency against vctrl for all 16 codes at tt, with the lowest and highest band ends of the
+slow cold and fast cold corners marked (band bench, extracted core, ``make datasheet-runs``;
+``make datasheet-plots`` draws it).
+
+.. image:: startup_code0.png
+
+Start-up from en at code 0, vctrl = 0, ss_cold: 90% of the final swing at 54.4 ns (startup
+bench, extracted core, ``make datasheet-runs``).
+
+.. image:: phase_noise.png
+
+Phase noise estimate against offset at codes 0, 7 and 15, tt (noise bench, extracted core,
+``make datasheet-runs``).
+
+.. image:: core_layout.png
+
+The drawn core, 10646 um2 (``make layout-plot``).
+
+Frequency plan
 --------------
 
 .. image:: band_edges.png

@@ -61,14 +61,18 @@ fix. The last column says whether the first cut shows it yet.
      - blocks model_overlap, leaves search_margin unproven
      - Tuning depth depends on I(code). Band edges of codes 1, 7, 8 and 14 join the
        comparison, and both errors are printed apart.
-     - Comes with the model.
+     - Model bench at every corner: agree_mid_error_pct, agree_edge_error_pct and, since the
+       three-point fit left the tuning shape free, agree_quarter_error_pct (design note on the
+       model's tuning shape). model_overlap over all 15 pairs.
    * - DR6
      - With en low or a dead VCO, the search waits for div edges forever, and div-domain flops
        with a synchronous reset stay unknown.
      - blocks logic_bench, hangs the system
      - Clock-domain timeout 16 cycles after the window closes, count taken as 0, range_error
        and done raised. Asynchronous reset on every div-domain flop.
-     - Comes with the search logic.
+     - Logic bench cases with div stuck low, stuck high and held after the second window, and
+       en low in a window. Reset test with div stopped low, high and unknown, printing
+       unknown_outputs and, as a project row, unknown_div_flops.
    * - DR7
      - A bench could pass a VCO that rings down: a kicked 40 ns run with loop gain 0.8 still
        gives clean zero crossings, and a settle time taken against a dead final amplitude
@@ -85,8 +89,9 @@ fix. The last column says whether the first cut shows it yet.
      - costs margin, flow rows miss the worst corner
      - Divider rated at 1.25 times the ss_cold top. Logic timed at ss_n40C_1v60,
        ss_100C_1v60 and ff_n40C_1v95.
-     - First cut: divider bench at ss_cold up to 1.8 GHz and a sweep target. Flow slack comes
-       with the logic.
+     - Divider bench at 2.5 GHz at every corner (project row divider_rating). Flow bench: setup
+       and hold slack with a 5% derate at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, one
+       corner at a time, with the counter at 312.5 MHz.
    * - DR9
      - At ss_cold the pair needs 0.62 V to 0.85 V of Vgs, which leaves 0.05 V to 0.28 V for
        the tail with a 0.90 V tank.
@@ -134,7 +139,9 @@ Cases from a second reading of the plan
      - The model bench searches targets from 600 MHz to 1200 MHz at every corner, and a row
        fails if any target lies outside its chosen band. Band step and varactor bias are set
        to meet it.
-     - Comes with the model (pending row search_reach).
+     - Model bench at every corner, project row search_reach: targets from 600 MHz to 1200 MHz
+       in 25 MHz steps outside their band or within 5% of its edge. One target misses at
+       ss_cold (pending row, design note on the search's reach).
    * - DR13
      - Nothing in the macro holds vctrl at vdd/2 during a search. vctrl is an analog input
        and the search has no output for it, so a loop filter left at 0 V makes the search
@@ -168,7 +175,7 @@ of the first cut.
      - blocks model_agreement
      - The model's centre frequency carries a (ln I)^2 term, fitted from the same runs, and the
        model bench prints the mid-supply residuals at codes 2 to 4.
-     - Not built yet: comes with the model (pending row model_agreement).
+     - Model bench at every corner, printing residual_code2_pct to residual_code4_pct.
    * - DR15
      - The start-up rule G >= 1 + Q/27 gives 1e8/s of growth only near 860 MHz. At code 0,
        vctrl = 0, ss_cold a pair sized to it grows at 4.2e7/s, so the 200 ns row fails once the

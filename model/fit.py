@@ -46,9 +46,14 @@ def points(vdd):
     """Fit and held-out points as (set, code, vctrl_frac, supply)."""
     fit = [("fit", code, frac, vdd) for code in FIT_CODES for frac in (0.0, 0.5, 1.0)]
     fit += [("fit", 7, 0.5, vdd - SUPPLY_STEP), ("fit", 7, 0.5, vdd + SUPPLY_STEP)]
+
+    # Quarter points fix the width of the varactor's transition, which the ends and middle leave free
+    fit += [("fit", code, frac, vdd) for code in (0, 15) for frac in (0.25, 0.75)]
+
     mid = [("mid", code, 0.5, vdd) for code in range(16) if code not in FIT_CODES]
     edge = [("edge", code, frac, vdd) for code in EDGE_CODES for frac in (0.0, 1.0)]
-    return fit + mid + edge
+    quarter = [("quarter", 7, frac, vdd) for frac in (0.25, 0.75)]
+    return fit + mid + edge + quarter
 
 
 def deck(header, netlist, runs):
@@ -300,7 +305,7 @@ def report(folder, vdd):
         handle.writelines(f"{name} {value:.9g}\n" for name, value in zip(NAMES, params))
 
     # Held-out comparison
-    errors = {"mid": [], "edge": []}
+    errors = {"mid": [], "edge": [], "quarter": []}
     for (kind, code, frac, supply), value in zip(runs, measured):
         model = float(frequency_mhz(params, code, frac, supply))
         error = (model / value - 1.0) * 100.0
@@ -313,7 +318,8 @@ def report(folder, vdd):
     say("fit_rms_pct", fit_rms)
     say("agree_mid_error_pct", max(errors["mid"]))
     say("agree_edge_error_pct", max(errors["edge"]))
-    say("agree_error_pct", max(errors["mid"] + errors["edge"]))
+    say("agree_quarter_error_pct", max(errors["quarter"]))
+    say("agree_error_pct", max(errors["mid"] + errors["edge"] + errors["quarter"]))
 
     # All bands
     spans, overlaps = span_overlap(params, vdd)

@@ -56,17 +56,20 @@ module plavix_search_reset_tb;
 
   // Count the divided-clock flops that are x or z, since div gives them no edge
   task automatic count_div_flops(input string moment);
-    logic [15:0] flops [3];
-    logic [15:0] word;
+    logic [18:0] flops [3];
+    logic [18:0] word;
     int bits;
-    flops[0] = {search_low.window_meta, search_low.window_div, search_low.window_last, search_low.count};
-    flops[1] = {search_high.window_meta, search_high.window_div, search_high.window_last, search_high.count};
+    flops[0] = {search_low.window_meta, search_low.window_div, search_low.window_last, search_low.window_first,
+                search_low.carry_mid, search_low.carry_top, search_low.count};
+    flops[1] = {search_high.window_meta, search_high.window_div, search_high.window_last, search_high.window_first,
+                search_high.carry_mid, search_high.carry_top, search_high.count};
     flops[2] = {search_unknown.window_meta, search_unknown.window_div, search_unknown.window_last,
+                search_unknown.window_first, search_unknown.carry_mid, search_unknown.carry_top,
                 search_unknown.count};
     for (int index = 0; index < 3; index++) begin
       word = flops[index];
       bits = 0;
-      for (int bit_index = 0; bit_index < 16; bit_index++)
+      for (int bit_index = 0; bit_index < 19; bit_index++)
         if ($isunknown(word[bit_index])) bits++;
       unknown_div_flops += bits;
       $display("instance %0d, %s: div-domain flops %b, %0d unknown", index, moment, word, bits);

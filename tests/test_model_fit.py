@@ -38,9 +38,10 @@ def write_sine(path, frequency, amplitude, growth=0.0, stop_ns=40.0):
 def test_points_hold_the_fit_and_held_out_sets():
     runs = fit.points(1.8)
     kinds = [run[0] for run in runs]
-    assert kinds.count("fit") == 14
+    assert kinds.count("fit") == 18
     assert kinds.count("mid") == 12
     assert kinds.count("edge") == 8
+    assert kinds.count("quarter") == 2
     supplies = sorted({run[3] for run in runs if run[0] == "fit" and run[1] == 7})
     assert supplies == pytest.approx([1.71, 1.89])
     used = {run[1:] for run in runs if run[0] == "fit"}

@@ -13,18 +13,28 @@ div for a band-search counter.
      |       |                                |
  [reference]-+-> [band_dac] --vn-->   [active_inductor] x2   (vres: active-resistor gate)
   en, start-up    code[3:0]                 |      |
-                                     tp  o--+      +--o  tn      [varactor] x2, MIM-coupled,
-                                            |      |             well on vctrl
-                                         [cross_pair + tail]  <-- tail bias vn
-                                            |
-                                           vss
- tp -> [buffer] -> outp ---> [divider: driver + TSPC /2 /2 /2] -> div
- tn -> [buffer] -> outn ---> [dummy driver]
+       ^             ^               tp  o--+      +--o  tn      [varactor] x2, MIM-coupled,
+       |             |                      |      |             well on vctrl
+       |             |                   [cross_pair + tail]  <-- tail bias vn
+       |             |                      |
+       |             |                     vss
+       |             |   tp -> [buffer] -> outp ---> [divider: driver + TSPC /2 /2 /2] -> div
+       |             |   tn -> [buffer] -> outn ---> [dummy driver]                        |
+       |             |                                                                     |
+       |             +------ code[3:0] --- [plavix_search] <-------------------------------+
+       |                                    clk (32 MHz), start, target[12:0]
+       en                                   -> busy, done, range_error
+
+ Model: [plavix_vco_model] takes en, code, vctrl and vdd and gives div, with its parameters
+ fitted at each corner from transistor runs of the macro.
 ```
 
 Every analog block is transistors. The core (both active inductors, the pair and tail, both
 varactors with their coupling MIMs) is drawn in Magic, and every macro figure simulates its
-extraction. The band-search logic and the real-number model are not built yet.
+extraction. The band search (`rtl/plavix_search.sv`) is synthesisable SystemVerilog that goes
+through the stock OpenROAD flow on sky130_fd_sc_hd, and the timed real-number model
+(`model/plavix_vco_model.sv`) is fitted at each corner from transistor runs of the macro and
+runs the search in Icarus.
 
 ## Results
 
@@ -69,12 +79,14 @@ review in `doc/design_review.rst` and the design notes in `doc/failures/`.
 
 ## Tools
 
-The project needs ngspice, xschem with the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy
-and pytest, GNU make, and the sign-off command `signoff`. `signoff run` judges the design
-against the specification's rows at every corner. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in
-`signoff/pending`. Magic draws the core and, through `signoff`, checks and extracts it; netgen
-matches it to the schematic. KLayout draws the layout picture.
+The project needs ngspice, xschem with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog
+(`iverilog` and `vvp`), OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD,
+Python 3 with NumPy and pytest, GNU make, and the sign-off command `signoff`. `signoff run`
+judges the design against the specification's rows at every corner. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed
+is listed in `signoff/pending`. Magic draws the core and, through `signoff`, checks and
+extracts it; netgen matches it to the schematic. KLayout draws the layout picture, and
+matplotlib (installed into the venv by the plot targets) draws the datasheet's curves.
 
 ## Use
 
@@ -99,6 +111,9 @@ These targets are not part of CI:
 | `make inductor` | impedance of one active inductor at codes 0 and 15 |
 | `make crossings` | each block's shortest bench at the crossing corners |
 | `make layout-plot` | `doc/core_layout.png` from the drawn core (KLayout) |
+| `make datasheet-runs` | tuning curves, start-up, phase noise by code, power and the current with en low |
+| `make datasheet-plots` | the datasheet's curves from those runs (matplotlib) |
+| `make datasheet-tables` | the datasheet's figure and model tables from the last `make test` |
 
 `benches/mismatch_split.py` reruns one mismatch sample with the mismatch drawn in one block at a
 time, which is how the mismatch design note was made.
@@ -113,5 +128,9 @@ time, which is how the mismatch design note was made.
 | crossings/ | configuration of the crossing corners |
 | benches/ | ngspice decks, their shared drive and the waveform measures |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the measures, and planted faults in tests/faults/ |
+| rtl/ | band search, synthesisable SystemVerilog |
+| model/ | real-number model of the VCO and its fit bench |
+| tb/ | logic testbench, reset test and the search sweep that the fit bench runs |
+| flow/ | OpenROAD flow script, its configuration and constraints |
+| tests/ | tests of the measures and the fit, test cases, and planted faults in tests/faults/ |
 | doc/ | datasheet, frequency plan, design review and design notes |
