@@ -40,7 +40,9 @@ runs the search in Icarus.
 
 The figures are the worst over the sign-off corners (tt; ss at 1.62 V and -40 C or 85 C;
 ff at 1.98 V and -40 C) and over the 20 mismatch samples where a row has them, from the
-sign-off run of `make test` on `signoff/plavix.toml`. "Extracted" means the core comes from
+sign-off run of `make test` on `signoff/plavix.toml`. The model, search, logic and flow rows
+come from the CI run of commit 0a34e3a, whose transistor rows gave the same figures as
+below. "Extracted" means the core comes from
 its capacitance-only extraction, with the reference, band DAC, buffers and divider as
 schematics.
 
@@ -67,6 +69,17 @@ schematics.
 | Tank common mode off the even harmonics, code 15 (project row) | at most -40 dB | -47.8 dB | ss_cold | extracted |
 | Phase noise at 1 MHz, code 4, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | -78.9 dBc/Hz, missed | tt | extracted |
 | Core area (`signoff/core.toml`) | at most 20000 um2 | 10646 um2 | layout | drawn |
+| Model against transistors, 22 held-out points | at most 3% | 2.59% | ss_cold, code 7 at 3 vdd/4 | model, fitted to extracted runs |
+| Model band span, all 16 bands | at least 10% | 24.2% | ss_hot | model |
+| Model overlap, all 15 pairs | at least 20% | 28.4% | ss_cold | model |
+| 900 MHz from the nearer edge of the chosen band | at least 5% | 36.3% | ss_hot | model with the search in Icarus |
+| Search targets 600 to 1200 MHz outside or within 5% of their band (project row) | 0 | 1, missed | ss_cold, 1200 MHz | model with the search in Icarus |
+| Logic testbench failures | 0 | 0 | Icarus | RTL and model |
+| Unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| Unknown divided-clock flops after reset (project row) | 0 | 0 | Icarus | RTL |
+| Setup slack, 5% derate, counter at 312.5 MHz | at least 0 ns | 0.513 ns | ss_n40C_1v60 | routed layout |
+| Hold slack, 5% derate | at least 0 ns | 0.179 ns | ff_n40C_1v95 | routed layout |
+| Detailed-route and antenna violations | 0 | 0 and 0 | | routed layout |
 
 The phase-noise estimate is set by the bias: at code 4 the tank and pair give -100.6 dBc/Hz and
 the bias on vn -78.9 dBc/Hz, so the stretch row is missed (design note on bias noise). The
