@@ -20,6 +20,9 @@ xdiv vdd vss outp outn div divider
 * vn runs from the DAC to both inductors and the tail, about 150 um.
 cwire_iref iref vss 5f
 cwire_vn vn vss 20f
+* tp and tn run from the core to both buffers, about 80 um each.
+cwire_tp tp vss 10f
+cwire_tn tn vss 10f
 cwire_outp outp vss 15f
 cwire_outn outn vss 15f
 cwire_div div vss 5f
