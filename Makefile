@@ -60,6 +60,19 @@ build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 	@mkdir -p build/core
 	cat $^ > $@
 
+# Tap contact check on the drawn core, then on a copy with one bare tap that it must find
+.PHONY: tap-check
+
+tap-check: $(LAYOUT_DIR)/core.gds
+	klayout -b -r layout/tap_licon.drc -rd gds=$(LAYOUT_DIR)/core.gds
+	@mkdir -p build/tap_cases
+	klayout -b -r tests/cases/tap_cases.rb -rd out=build/tap_cases -rd base=$(LAYOUT_DIR)/core.gds
+	@if klayout -b -r layout/tap_licon.drc -rd gds=build/tap_cases/planted.gds; then \
+	  echo "make: the bare tap planted in the core was not found"; exit 1; \
+	else \
+	  echo "make: the bare tap planted in the core was found"; \
+	fi
+
 # Picture of the drawn core for the documents
 layout-plot: $(LAYOUT_DIR)/core.gds
 	klayout -zz -r doc/plot_layout.py -rd gds=$(LAYOUT_DIR)/core.gds -rd png=doc/core_layout.png
@@ -76,8 +89,8 @@ $(PYTHON):
 setup: $(PYTHON)
 	@mkdir -p $(HOME)/.xschem
 
-# Measure tests, then the whole sign-off
-test: setup unit signoff
+# Measure tests, the tap contact check, then the whole sign-off
+test: setup unit tap-check signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -147,7 +160,7 @@ divider-sweep: setup netlists
 inductor: setup netlists
 	signoff sim benches/leaves.toml inductor --corner tt,ss_cold,ff_cold --samples 0 -j 3 --at code=0,15 --out build/inductor
 
-# Crossing corners that the sign-off corners leave out, run once by hand and not part of CI
+# Crossing corners that the sign-off corners leave out, run outside CI
 .PHONY: crossings
 
 crossings: setup netlists layout core-netlist

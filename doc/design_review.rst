@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand calculation against the kit's model
-files and the locked limits, with no simulation. Each finding below gives the case that breaks
+The plan was reviewed before any design work, by calculation against the kit's model files
+and the locked limits, with no simulation. Each finding below gives the case that breaks
 the plan, how much it matters, what the plan does about it, and the test or run that shows the
 fix. The last column says whether the first cut shows it yet.
 
@@ -155,8 +155,7 @@ Cases from the review of the first cut
 --------------------------------------
 
 The first cut's measured spreads changed the frequency plan, the start-up split, the model and
-the checks. The revised plan was read again by hand, and one case (DR19) came from a simulation
-of the first cut.
+the checks. One case (DR19) came from a simulation of the first cut.
 
 .. list-table::
    :header-rows: 1

@@ -25,6 +25,8 @@ RUN_NS = 40
 # 20 ps steps halve the run time and read 0.17% low at 1.44 GHz against the band bench's 10 ps
 STEP_PS = 20
 VS_RANGE = (0.1, 1.0)
+# ngspice processes a corner, one thread each
+PROCESSES = 4
 NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs")
 
 
@@ -56,8 +58,8 @@ def points(vdd):
     return fit + mid + edge + quarter
 
 
-def deck(header, netlist, runs):
-    """One ngspice deck that runs every point in turn through alterparam."""
+def deck(header, netlist, runs, indices):
+    """One ngspice deck that runs its share of the points in turn through alterparam."""
     lines = [
         "Plavix model fit points",
         f".include {header}",
@@ -77,7 +79,8 @@ def deck(header, netlist, runs):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for index, (_, code, frac, supply) in enumerate(runs):
+    for index in indices:
+        _, code, frac, supply = runs[index]
         lines += [
             f"echo \"model: point {index}, code {code}, vctrl {frac:g} vdd, vdd {supply:.3f} V\"",
             f"alterparam code={code}",
@@ -96,23 +99,38 @@ def simulate(folder, runs):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise FitError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    path = os.path.join(folder, "points.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist, runs))
     for index in range(len(runs)):
         stale = os.path.join(folder, f"point_{index}.txt")
         if os.path.exists(stale):
             os.remove(stale)
-    log(f"running {len(runs)} transistor points in one ngspice process")
-    with open(os.path.join(folder, "points.log"), "w") as output:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise FitError(f"ngspice exited with {result.returncode} (points.log)")
-    with open(os.path.join(folder, "points.log")) as handle:
-        for line in handle:
-            if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
-                raise FitError(f"ngspice error in points.log: {line.strip()}")
+
+    # Deal the points out to the processes in turn, so each gets codes across the range
+    shares = [list(range(start, len(runs), PROCESSES)) for start in range(PROCESSES)]
+    log(f"running {len(runs)} transistor points in {PROCESSES} ngspice processes")
+    running = []
+    for number, indices in enumerate(shares):
+        path = os.path.join(folder, f"points_{number}.sp")
+        with open(path, "w") as handle:
+            handle.write(deck(header, netlist, runs, indices))
+        output = open(os.path.join(folder, f"points_{number}.log"), "w")
+        running.append((number, output, subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=output,
+                                                         stderr=subprocess.STDOUT)))
+
+    # Wait for every process before judging any
+    failures = []
+    for number, output, process in running:
+        code = process.wait()
+        output.close()
+        if code != 0:
+            failures.append(f"ngspice exited with {code} (points_{number}.log)")
+    for number, _, _ in running:
+        with open(os.path.join(folder, f"points_{number}.log")) as handle:
+            for line in handle:
+                if re.search(r"\berror\b", line, re.IGNORECASE) and "reltol" not in line:
+                    failures.append(f"ngspice error in points_{number}.log: {line.strip()}")
+                    break
+    if failures:
+        raise FitError("; ".join(failures))
 
 
 def frequencies(folder, runs):
