@@ -2,8 +2,10 @@ Plavix divider testbench
 .param fin=1.2e9 amp=0.3
 .param tstop={320/fin} tstep={1/(50*fin)}
 
-* Feed the divider alone
+* Feed the divider alone, enabled through 1 kohm
 vsupply vdd 0 {vdd}
+venable en_source 0 {vdd}
+renable en_source en 1k
 
 * Stand in for the buffers, opposite phases through 200 ohm
 vdrivep drivep 0 sin({vdd/2} {amp} {fin})
@@ -16,7 +18,7 @@ cloadn outn 0 100f
 cwiren outn 0 15f
 
 * Load div with the counter input and wire
-xdut vdd 0 outp outn div divider
+xdut vdd 0 en outp outn div divider
 cdiv div 0 10f
 
 .tran {tstep} {tstop}

@@ -19,6 +19,8 @@ OFFSET_HZ = 1e6
 FLICKER_HZ = 1e5
 SLOPE_SPAN_NS = 20.0
 OP_MATCH_V = 2e-3
+IDLE_AFTER_NS = 2000.0
+IDLE_WINDOW_NS = 500.0
 
 
 class MeasureError(Exception):
@@ -344,6 +346,57 @@ def measure_startup(folder):
         say("growth_per_s", rate)
 
 
+def falling_edges(time, signal, level):
+    """Interpolated times of falling crossings of level."""
+    return crossings(time, -signal, -level)
+
+
+def idle_current(time, supply, stop, span_ns):
+    """Mean current drawn from the supply over the span that ends at stop, in A."""
+    start = stop - span_ns * 1e-9
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 samples between {start:.3e} and {stop:.3e} s")
+    return -integrate(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def measure_powerdown(folder):
+    waves = read_waves(os.path.join(folder, "powerdown.txt"))
+    time = column(waves, "time")
+    vdd = vdd_value(waves)
+    falls = falling_edges(time, column(waves, "v(en)"), vdd / 2.0)
+    if len(falls) != 1:
+        raise MeasureError(f"en falls {len(falls)} times, expected once")
+    fall = falls[0]
+    if time[-1] < fall + IDLE_AFTER_NS * 1e-9:
+        raise MeasureError(f"the run ends {(time[-1] - fall) * 1e9:.4g} ns after en falls, "
+                           f"short of {IDLE_AFTER_NS:.4g} ns")
+
+    # Check that the macro ran and div toggled before en fell
+    running = time <= fall
+    out = column(waves, "v(outp)") - column(waves, "v(outn)")
+    div = column(waves, "v(div)")
+    holds, swing, _ = oscillation(time[running], out[running], min_envelope=MIN_SETTLED_SWING_V)
+    say("swing_before_fall_mv", swing * 1e3)
+    if not holds:
+        print("powerdown: the output does not hold 300 mV before en falls; no idle_ua")
+        return
+    try:
+        division_ratio(time[running], out[running], div[running], vdd, RATIO_SPAN_NS)
+    except MeasureError as error:
+        print(f"powerdown: div does not toggle before en falls ({error}); no idle_ua")
+        return
+
+    # Average the supply over the closing span, and the span before it for the drift
+    stop = time[-1]
+    idle = idle_current(time, column(waves, "i(vsupply)"), stop, IDLE_WINDOW_NS)
+    earlier = idle_current(time, column(waves, "i(vsupply)"), stop - IDLE_WINDOW_NS * 1e-9, IDLE_WINDOW_NS)
+    closing = time >= stop - IDLE_WINDOW_NS * 1e-9
+    say("idle_ua", idle * 1e6)
+    say("idle_drift_na", (idle - earlier) * 1e9)
+    say("div_max_mv", float(div[closing].max()) * 1e3)
+
+
 def leeson(frequency_hz, amplitude, capacitance, noise_density, impedance, offset_hz=1e6):
     """Phase noise in dBc/Hz at offset_hz, beyond the tank bandwidth.
 
@@ -552,8 +605,8 @@ def measure_noise(folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("whole", "band", "pair", "startup", "buffer", "noise"):
-        print("usage: measure.py whole|band|pair|startup|buffer|noise", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("whole", "band", "pair", "startup", "buffer", "noise", "powerdown"):
+        print("usage: measure.py whole|band|pair|startup|buffer|noise|powerdown", file=sys.stderr)
         return 2
     folder = run_dir()
     try:
@@ -565,6 +618,8 @@ def main(argv):
             measure_startup(folder)
         elif argv[1] == "noise":
             measure_noise(folder)
+        elif argv[1] == "powerdown":
+            measure_powerdown(folder)
         else:
             f, now, before = measure_band(folder, f"{argv[1]}.txt")
             say("swing_last_mv", now * 1e3)

@@ -14,7 +14,7 @@ xbufp vdd vss en tp outp buffer
 xbufn vdd vss en tn outn buffer
 
 * Divider on outp, dummy driver on outn
-xdiv vdd vss outp outn div divider
+xdiv vdd vss en outp outn div divider
 
 * Estimated wire loads
 * vn runs from the DAC to both inductors and the tail, about 150 um.

@@ -288,6 +288,55 @@ def test_command_prints_no_frequency_for_a_dead_vco(tmp_path):
     assert "f_mhz" not in done.stdout
 
 
+# Supply current after en falls
+
+def powerdown_run(folder, running=True, dividing=True, stop_ns=2400, idle_a=1.5e-6, div_idle=0.0, falls=True):
+    time = np.concatenate((np.arange(0.0, 320e-9, STEP), np.arange(321e-9, stop_ns * 1e-9, 1e-9)))
+    fall = 300e-9 if falls else 1.0
+    enabled = (time >= 2e-9) & (time < fall)
+    en = np.where(enabled, 1.8, 0.0)
+    swing = 0.8 * np.sin(2 * math.pi * 1.0e9 * time) * (enabled if running else 0.02 * enabled)
+    div = square(time, 0.125e9, 1.8) if dividing else np.zeros_like(time)
+    div = np.where(enabled, div, div_idle)
+    supply = np.where(enabled, -6e-3, -idle_a)
+    write(folder / "powerdown.txt", {"time": time, "vdd": np.full_like(time, 1.8), "v(en)": en,
+                                     "v(outp)": 0.9 + swing / 2, "v(outn)": 0.9 - swing / 2, "v(div)": div,
+                                     "i(vsupply)": supply})
+
+
+def test_powerdown_of_a_known_run(tmp_path):
+    powerdown_run(tmp_path)
+    done = run_measure("powerdown", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = printed(done.stdout)
+    assert found["idle_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert found["div_max_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["swing_before_fall_mv"] == pytest.approx(800, rel=1e-2)
+
+
+def test_powerdown_shows_div_left_high(tmp_path):
+    powerdown_run(tmp_path, div_idle=1.8)
+    found = printed(run_measure("powerdown", tmp_path).stdout)
+    assert found["div_max_mv"] == pytest.approx(1800, rel=1e-3)
+
+
+@pytest.mark.parametrize("broken", [{"running": False}, {"dividing": False}])
+def test_powerdown_of_a_macro_that_never_ran_gives_no_current(tmp_path, broken):
+    powerdown_run(tmp_path, **broken)
+    done = run_measure("powerdown", tmp_path)
+    assert done.returncode == 0
+    assert "idle_ua" not in printed(done.stdout)
+    assert "before en falls" in done.stdout
+
+
+@pytest.mark.parametrize("broken", [{"stop_ns": 2200}, {"falls": False}])
+def test_powerdown_without_2_us_after_the_fall_fails(tmp_path, broken):
+    powerdown_run(tmp_path, **broken)
+    done = run_measure("powerdown", tmp_path)
+    assert done.returncode != 0
+    assert "idle_ua" not in printed(done.stdout)
+
+
 # Leeson estimate
 
 def parallel_rlc(frequency, resistance, inductance, capacitance):

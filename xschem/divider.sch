@@ -6,9 +6,10 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=outp}
-C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=outn}
-C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=div}
+C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=outp}
+C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=outn}
+C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=div}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cp W=6.5 L=6.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=outp}
@@ -26,7 +27,7 @@ C {devices/lab_pin.sym} 20 400 0 1 {name=l9 sig_type=std_logic lab=vdd}
 T {gain at ss_cold within the input load budget} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=Mp2 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l10 sig_type=std_logic lab=swing_p}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l11 sig_type=std_logic lab=foot_swing_p}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l12 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {lvt for overdrive at ss_cold, 1.62 V} 60 590 0 0 0.2 0.2 {}
@@ -38,7 +39,7 @@ C {devices/lab_pin.sym} 520 400 0 1 {name=l17 sig_type=std_logic lab=vdd}
 T {half the input inverter, same trip point} 560 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=Mp4 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 pd=2.08 as=0.2175 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l18 sig_type=std_logic lab=edge_p}
-C {devices/lab_pin.sym} 520 630 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l19 sig_type=std_logic lab=foot_edge_p}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l20 sig_type=std_logic lab=swing_p}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {lvt to track the input inverter trip} 560 590 0 0 0.2 0.2 {}
@@ -71,7 +72,7 @@ C {devices/lab_pin.sym} 1620 400 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {gain at ss_cold within the input load budget} 1660 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=Mn2 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l39 sig_type=std_logic lab=swing_n}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l40 sig_type=std_logic lab=foot_swing_n}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l41 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {lvt for overdrive at ss_cold, 1.62 V} 1660 590 0 0 0.2 0.2 {}
@@ -83,7 +84,7 @@ C {devices/lab_pin.sym} 2120 400 0 1 {name=l46 sig_type=std_logic lab=vdd}
 T {half the input inverter, same trip point} 2160 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=Mn4 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 pd=2.08 as=0.2175 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 570 0 1 {name=l47 sig_type=std_logic lab=edge_n}
-C {devices/lab_pin.sym} 2120 630 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l48 sig_type=std_logic lab=foot_edge_n}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l49 sig_type=std_logic lab=swing_n}
 C {devices/lab_pin.sym} 2120 600 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {lvt to track the input inverter trip} 2160 590 0 0 0.2 0.2 {}
@@ -273,3 +274,81 @@ C {devices/lab_pin.sym} 20 2030 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l173 sig_type=std_logic lab=eighth}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {enough for 10 fF at the top rate} 60 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=Mp7 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l201 sig_type=std_logic lab=foot_swing_p}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l203 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {en footer, twice the nfet above so the self-bias moves little} 60 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 800 0 0 {name=Mp8 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l205 sig_type=std_logic lab=foot_edge_p}
+C {devices/lab_pin.sym} 520 830 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l207 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 800 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {half the first footer, so the trip points still match} 560 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=Mp9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 170 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 230 0 1 {name=l210 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l211 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 520 200 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {minimum park switch, holds the gate at vdd when off} 560 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=Mp10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l214 sig_type=std_logic lab=edge_p}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l215 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {minimum park switch, stops the clock low when off} 1060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=Mn7 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l217 sig_type=std_logic lab=foot_swing_n}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l219 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {en footer, twice the nfet above so the self-bias moves little} 1660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=Mn8 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l221 sig_type=std_logic lab=foot_edge_n}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l223 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2120 800 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {half the first footer, so the trip points still match} 2160 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=Mn9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l226 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l227 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {minimum park switch, holds the gate at vdd when off} 2160 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=Mn10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 170 0 1 {name=l229 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 230 0 1 {name=l230 sig_type=std_logic lab=edge_n}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l231 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2620 200 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {minimum park switch, stops the clock low when off} 2660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=Me1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l234 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l235 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l236 sig_type=std_logic lab=vdd}
+T {logic inverter pull-up} 660 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=Me2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1970 0 1 {name=l237 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 620 2030 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l239 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 620 2000 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {minimum pull-down} 660 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l242 sig_type=std_logic lab=eighth}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l243 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {minimum park switch, holds eighth high and div low} 1260 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 1 {name=l245 sig_type=std_logic lab=half}
+C {devices/lab_pin.sym} 1220 2030 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l247 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1220 2000 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {minimum park switch, half floats while the clock is low} 1260 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1970 0 1 {name=l249 sig_type=std_logic lab=quarter}
+C {devices/lab_pin.sym} 1820 2030 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l251 sig_type=std_logic lab=idle}
+C {devices/lab_pin.sym} 1820 2000 0 1 {name=l252 sig_type=std_logic lab=vss}
+T {minimum park switch, quarter floats while half is low} 1860 1990 0 0 0.2 0.2 {}
