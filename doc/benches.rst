@@ -53,9 +53,10 @@ common    whole macro kicked, 80 ns, tank nodes saved      f0_mhz, cm_odd_db (la
 _mode                                                      mode tone off the even harmonics of
                                                            f0), cm_even_db, both over the
                                                            differential fundamental
-powerdown whole macro from power-up with en low, 40 us,    idle_ua over the last 5 us,
-          ``uic`` (``benches/datasheet.toml``, outside CI) idle_drift_pct against the 5 us
-                                                           before
+powerdown whole macro, en high from 2 ns to 300 ns with a  idle_ua over the last 0.5 us,
+          1 mV seed, 2.4 us with a 1 ns largest step       idle_drift_na against the 0.5 us
+                                                           before, div_max_mv over the last
+                                                           0.5 us, swing_before_fall_mv
 model     command (``model/fit.py``): 40 kicked 40 ns      fit and held-out errors, residuals
           runs of the whole macro in one ngspice process,  at codes 2 to 4, span and overlap
           then the search in Icarus on the fitted model    of all bands, search margin and

@@ -37,8 +37,8 @@ Ports
 Port        Direction      Description
 =========== ============== ==================================================================
 vdd, vss    supply         1.62 V to 1.98 V
-en          input, CMOS    Enable, active high. Low turns the reference, DAC, tail and
-                           buffers off.
+en          input, CMOS    Enable, active high. Low turns the reference, DAC, tail,
+                           buffers and divider off and holds div low.
 code[3:0]   input, CMOS    Band code, code[0] is the LSB. A higher code gives a higher
                            frequency.
 vctrl       input, analog  Fine tuning. You must settle vctrl at vdd/2 before you assert the
@@ -108,7 +108,8 @@ band_dac         Elementary pfets of 1/1 um: a diode of 8, a base of 5 and binar
 buffer           MIM-coupled inverter (lvt pull-down) with 37 kohm res_high_po feedback
                  and an en footer.
 divider          Self-biased squaring driver, two inverters and three TSPC stages, with
-                 an identical dummy driver on outn.
+                 an identical dummy driver on outn. en footers and park switches hold
+                 every node at a rail and div low while disabled.
 plavix_search    867 cells of sky130_fd_sc_hd (8030 um2 of cells on an 18482 um2 die).
                  The divided-clock counter registers the window's first edge and its
                  carries into bits 4 and 8 one edge ahead, to meet 312.5 MHz.
@@ -175,24 +176,24 @@ bias noise records the attempts.
 Supply current with en low
 --------------------------
 
-With en low the reference, band DAC, tail and buffers are off, but the divider's self-biased
-squaring drivers have no enable and sit at their trip point, and the varactors' gate-bias
-dividers in the core stay on. The current is taken from a 40 us transient from power-up with
-en low, averaged over its last 5 us (powerdown bench, ``benches/datasheet.toml``, code 15,
-vctrl = vdd/2, extracted core).
+With en low the reference, band DAC, tail, buffers and divider are off and div is low, but the
+varactors' gate-bias dividers in the core stay on. The current is taken 2.1 us after en falls
+on the running macro, averaged over 0.5 us (powerdown bench, ``benches/datasheet.toml``,
+code 15, vctrl = vdd/2, extracted core).
 
-========= ============ =================================
-Corner    Current (uA) Change over the last 10 us
-========= ============ =================================
-tt        372.5        +1.8%
-ss_hot    183.3        -0.1%
-ss_cold   111.0        +0.07%
-ff_cold   723.4        0.0%
-========= ============ =================================
+========= ============ ======================================
+Corner    Current (uA) Change from the 0.5 us before (nA)
+========= ============ ======================================
+tt        141.66       -35
+ss_hot    98.77        -65
+ss_cold   101.26       -11
+ff_cold   198.92       -10
+========= ============ ======================================
 
-At tt about 231 uA flows in the divider and 142 uA in the core. You should switch vdd off
-where the macro must draw no current while disabled. The design note 'Supply current with
-en low' gives the cause and the fix.
+The core's bias dividers draw all but a few nanoamperes of it. The divider, buffers, reference
+and band DAC together draw less than 10 nA at every corner. You should switch vdd off where the
+macro must draw no current while disabled. The design note 'Supply current with en low' gives
+the cause, the fix and the share of each block.
 
 Model
 -----

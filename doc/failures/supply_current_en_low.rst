@@ -1,31 +1,100 @@
 Supply current with en low
 ==========================
 
-With en low the macro still draws 372.5 uA at tt, 111.0 uA at ss_cold, 183.3 uA at ss_hot and
-723.4 uA at ff_cold (powerdown bench, 40 us from power-up with en low, code 15, extracted
-core). A run with the blocks on separate supplies at tt puts about 231 uA in the divider and
-142 uA in the core. The reference, band DAC and buffers draw nanoamperes.
+With en low the reference, band DAC, tail and buffers are off, and the divider opens its
+squaring drivers and parks div low. The varactors' gate-bias dividers in the core still sit
+on vdd with no switch, and they now set the whole current with en low.
 
-The divider's self-biased squaring inverter and the identical dummy driver on outn have no
-enable. With the buffers off they rest at their trip point and conduct from vdd to vss. The
-core's share flows in the varactors' gate-bias dividers, which sit on vdd with no switch. With
-its clock stopped, the divider's TSPC nodes move on leakage alone, so a latch stage oscillated
-for about 8 us after power-up and the current still creeps by 2% at 40 us at tt.
+Cause
+-----
 
-The fix is an en input on the divider that opens the squaring drivers and parks div low, and
-a switch in series with each varactor bias divider, which needs a change to the drawn core.
-Neither is in the design yet. No row of the specification limits the current with en low, so
-it stays a datasheet figure with this note.
+The divider's self-biased squaring inverter and the identical dummy driver on outn had no
+enable. With the buffers off they rested at their trip point and conducted from vdd to vss.
+With its clock stopped, the divider's TSPC nodes moved on leakage alone, so a latch stage
+oscillated for about 8 us after power-up and the current still crept by 2% at 40 us. The
+powerdown bench of that time (40 us from power-up with en low, code 15, extracted core) gave
+372.5 uA at tt, 111.0 uA at ss_cold, 183.3 uA at ss_hot and 723.4 uA at ff_cold, about 231 uA
+of it in the divider at tt and 142 uA in the core.
 
-A candidate divider has been simulated but not committed, because it has not been through a
-sign-off run. It puts an lvt nfet footer under each squaring inverter (twice Mp2's width under
-the self-biased one, half that under the second, so the trip points still match) and minimum
-pfets that hold the driver's gates at vdd, and minimum devices park the TSPC stages with div
-low. With en low it draws 141.5 uA at tt and 198.9 uA at ff_cold, of which the divider takes
-1.8 nA and 0.4 nA, so the rest is the varactor bias. The divider still divides by 8 at 2.5 GHz
-at every corner, the whole bench at code 15 keeps its ratio, frequency and power (11.228 mW
-against 11.224 mW at tt), and the buffer swing at ss_cold is 1385.2 mV against 1386.5 mV. The
-fastest input it divides at ss_cold falls from 3.6 GHz to 3.4 GHz. Series switches in the
-self-bias path were tried first and moved the self-bias off the trip point (down to 2.5 GHz).
-Runs: divider, whole, buffer and powerdown benches with the candidate netlist, schematic
-divider and extracted core. The noise, start-up, band and model benches were not run with it.
+Fix in the divider
+------------------
+
+The divider takes en as its third pin (``divider vdd vss en outp outn div``). An lvt nfet
+footer under each squaring inverter opens its path to vss with en low. The footer is 3 um
+(twice Mp2) under the self-biased inverter and 1.5 um under the second inverter, so the two
+trip points still match. Minimum pfets hold gate_p and edge_p at vdd with en low, which stops
+clock low and leaves swing_p at vdd through the feedback resistor. Series switches in the
+self-bias path were tried first and moved the self-bias off the trip point (down to 2.5 GHz),
+so the footers are placed at the source instead.
+
+While its clock is low, a TSPC stage drives its latch and precharge nodes and only its output
+floats, so one minimum switch on each stage output parks the counter. Nfets on the inverted en
+(net idle) hold half and quarter low, and a pfet holds eighth high, so div is low. Every gate
+of the divider then rests at a rail instead of moving on leakage. The dummy driver on outn
+carries the same footers and switches, so tp and tn still see the same load.
+
+The core's share needs a switch in series with each varactor bias divider, which is a change
+to the drawn core and is not in the design yet. Until then the project row idle_current (at
+most 1 uA at tt) is missed and listed in ``signoff/pending``.
+
+Bench
+-----
+
+The powerdown bench now takes the current from a running macro. en rises at 2 ns with a 1 mV
+seed on the tank, the macro runs at code 15 and vctrl = vdd/2, en falls at 300 ns, and the run
+ends 2.1 us later. idle_ua is the supply current averaged over the last 0.5 us, and div_max_mv
+the highest div voltage over the same span. The bench prints them only when the output held
+at least 300 mV and div toggled rail to rail before en fell. The figure comes from the
+transient, because a failed operating point would silently become a transient one.
+
+Figures
+-------
+
+Supply current 2.1 us after en falls, with the schematic divider, buffers, reference and
+band DAC and the extracted core (``signoff sim benches/datasheet.toml powerdown --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``). The parts come from a copy of the top netlist that feeds
+each block through its own 0 V source, run on the same bench.
+
+========= ========== ========== ======== ========= ========== ==========
+Corner    idle_ua    Core (nA)  Divider  Buffers   Reference  Band DAC
+                                (nA)     (nA)      (nA)       (nA)
+========= ========== ========== ======== ========= ========== ==========
+tt        141.66     141674     1.92     -11.2     0.04       1.92
+ss_hot    98.77      98772      4.73     -15.9     0.11       3.83
+ss_cold   101.26     101260     0.17     0.23      0.03       1.01
+ff_cold   198.92     198930     0.53     -5.34     0.05       1.09
+========= ========== ========== ======== ========= ========== ==========
+
+The buffers' share is negative because the tank nodes still rise 2.1 us after the fall (tp at
+1.53 V and 19 mV/us at tt). The rise couples through the two input MIMs of about 0.29 pF into
+the buffer gates, and their park pfets return about 11 nA to vdd. The same settling makes the
+total fall by 35 nA from one 0.5 us span to the next at tt. On the same bench the divider
+without en drew 216.7 uA at tt and the macro 358.4 uA. The divider's own nodes rest within
+0.1 mV of their rails, and the footer nodes float near 1.5 V.
+
+The divider still divides by exactly 8 with en high.
+
+====================================================== ============== ============== ===========
+Figure                                                 Without en     With en        Netlist
+====================================================== ============== ============== ===========
+Divider ratio at 2.5 GHz, tt, ss_cold, ss_hot, ff_cold 8.000          8.000          schematic
+Divider power at 2.5 GHz, tt                           0.447 mW       0.449 mW       schematic
+Fastest of 3.4, 3.6 and 3.8 GHz divided, ss_cold       3.6 GHz        3.4 GHz        schematic
+Ratio at 400 MHz, ss_cold                              8.000          8.000          schematic
+Whole macro, code 15, vctrl = vdd, tt: div_ratio       8.000          8.000          extracted
+Whole macro, code 15, vctrl = vdd, tt: f               1431.5 MHz     1431.5 MHz     extracted
+Whole macro, code 15, vctrl = vdd, tt: power           11.213 mW      11.217 mW      extracted
+Buffer swing, code 15, vctrl = vdd, ss_cold            1385.4 mV      1384.1 mV      extracted
+====================================================== ============== ============== ===========
+
+"Extracted" means the extracted core with the other blocks as schematics. Runs:
+``signoff sim signoff/plavix.toml divider --corner tt,ss_cold,ff_cold,ss_hot``, the same at
+ss_cold with ``--at fin=0.4e9,3.0e9,3.2e9,3.4e9,3.6e9,3.8e9``, ``whole --corner tt --at
+code=15 --at vctrl_frac=1``, ``buffer --corner ss_cold --at code=15 --at vctrl_frac=1`` and
+``powerdown --corner tt``, all with ``--samples 0``. The columns without en come from the same
+benches on a copy of the previous divider netlist.
+
+The powerdown bench takes about 39 s of CPU time at tt, 29 s at ss_hot, 30 s at ss_cold and
+74 s at ff_cold. Its largest step is 1 ns, and the error control keeps the running part near
+60 ps. A 2.3 us run capped at 10 ps gave 141.69 uA over its last 0.5 us at tt, against
+141.67 uA with the 1 ns cap, and took 399 s.
