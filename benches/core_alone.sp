@@ -9,14 +9,15 @@ ibias vdd vn {50u + code * 250u / 15}
 xdiode0 vn vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode1 vn vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Tuning and active-resistor bias
+* Tuning, active-resistor bias and enable
 vtune vctrl_source 0 {vctrl_frac*vdd}
 rtune vctrl_source vctrl 1k
 vbias vres_source 0 {vdd}
 rbias vres_source vres 10k
+ren vdd en 1k
 
 * Core; the tank nodes carry the names that the band measure reads
-xdut vdd 0 outp outn vn vres vctrl core
+xdut vdd 0 outp outn vn vres vctrl en core
 
 * Kick the tank from a large differential step
 .ic v(outp)={vdd-0.25}

@@ -8,6 +8,7 @@ set size(mx) {w 4 l 0.5 nf 12}
 set size(mb) {w 4 l 0.5 nf 3}
 set size(mr) {w 0.42 l 1 nf 1}
 set size(md) {w 0.84 l 0.15 nf 1}
+set size(ms) {w 4 l 0.15 nf 1}
 set size(pair) {w 5 l 0.15 nf 7}
 set size(mt) {w 4 l 0.5 nf 24}
 set res_width 0.35
@@ -29,6 +30,7 @@ set x_cross_spine 3.0
 set x_inner 10.05
 set y_bottom 0.3
 set bus_vctrl {1.2 1.8}
+set bus_en {0.75 1.05}
 set bus_vss {23.4 24.4}
 set bus_vres {24.8 25.4}
 set bus_vn {25.8 26.4}
@@ -64,18 +66,26 @@ proc R {layer x1 y1 x2 y2} {
 set stack(V1) {m1 0.13 0.18 m2 0.18 0.13 via1 0.13 0.13}
 set stack(V2) {m2 0.19 0.19 m3 0.19 0.19 via2 0.14 0.14}
 set stack(V3) {m3 0.21 0.21 m4 0.21 0.21 via3 0.16 0.16}
+set stack(V1H) {m1 0.18 0.13 m2 0.18 0.13 via1 0.13 0.13}
 set stack(MC) {m1 0.115 0.145 mcon 0.085 0.085}
+foreach {kind step} {V1 0.32 V1H 0.32 V2 0.4 V3 0.4 MC 0.36} {
+    set pitch($kind) $step
+}
 
-proc centred {kind x y} {
+# Array of n by m cuts at the kit's pitch, centred at (x, y)
+# Magic fills each via box with as many cuts as fit, so the box grows by one pitch a cut.
+proc VA {kind x y n m} {
     set x [grid $x]
     set y [grid $y]
+    set dx [expr {($n - 1) * $::pitch($kind) / 2.0}]
+    set dy [expr {($m - 1) * $::pitch($kind) / 2.0}]
     foreach {layer half_w half_h} $::stack($kind) {
-        R $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+        R $layer [expr {$x - $half_w - $dx}] [expr {$y - $half_h - $dy}] [expr {$x + $half_w + $dx}] [expr {$y + $half_h + $dy}]
     }
 }
 
-foreach kind {V1 V2 V3 MC} {
-    proc $kind {x y} "centred $kind \$x \$y"
+foreach kind {V1 V1H V2 V3 MC} {
+    proc $kind {x y} "VA $kind \$x \$y 1 1"
 }
 
 # Vertical and horizontal wires of width w
@@ -235,6 +245,7 @@ columns core_pair
 device core_cv ${pdk}cap_var_lvt [list w $var_width l $var_length nf $var_per_row botc 0 guard 0 full_metal 1]
 columns core_cv
 mos core_md ${pdk}nfet_01v8_lvt [concat $size(md) botc 0]
+mos core_ms ${pdk}nfet_01v8 [concat $size(ms) topc 0]
 device core_rf ${pdk}res_high_po_0p35 [list w $res_width l $rf_length guard 1 full_metal 1]
 device core_rb ${pdk}res_high_po_0p35 [list w $res_width l $rb_length guard 1 full_metal 1]
 device core_r1 ${pdk}res_high_po_0p35 [list w $res_width l $r1_length guard 1 full_metal 1]
@@ -272,7 +283,7 @@ load core
 box values 0 0 0 0
 
 # Cell extents
-foreach c {m2 m4 ma mx mb mt mr md pair rf rb r1 r2 cm} {
+foreach c {m2 m4 ma mx mb mt mr md ms pair rf rb r1 r2 cm} {
     lassign $bbox(core_$c) x1 y1 x2 y2
     set half_w($c) $x2
     set half_h($c) $y2
@@ -306,7 +317,7 @@ proc at {cell x0} {
 # Draw one half: the active inductor, its varactor and coupling capacitor
 proc half {side} {
     global y_pmos y_nmos x_m2 x_m4 x_ma x_mr x_rf x_mx x_mb x_cm y_cm x_plate
-    global x_res x_cv y_cv1 y_cv2 bus_vctrl bus_vss bus_vres bus_vn rail_vdd
+    global x_res x_cv y_cv1 y_cv2 bus_vctrl bus_en bus_vss bus_vres bus_vn rail_vdd
     global cols coly strap_top strap_bot half_h half_w y_bottom x_ring x_tank_spine
     set ::mirror $side
 
@@ -478,10 +489,13 @@ proc half {side} {
     V2 $x_wv $vctrl_y
     VW m3 $x_wv $vctrl_y $y_cv2
 
-    # Bias divider of the varactor gates: MD from vss, R2 to it, RB to g, R1 to vdd
-    # MD sits clear of the vctrl bus, so that its drain can rise on metal 2.
-    set y_md [expr {$y_bottom + 1.1 + $half_h(md)}]
+    # Bias divider of the varactor gates: footer MS on vss, diode MD, R2, RB to g, R1 to vdd
+    # The footer's gate row sits 0.5 um above the vctrl bus, so MD and its drain riser clear the buses.
+    lassign $strap_bot(core_ms) g1 g2 g_ms
+    set y_ms [expr {[lindex $bus_vctrl 1] + 0.5 - $g_ms}]
+    set y_md [expr {$y_ms + $half_h(ms) + $half_h(md)}]
     set y_r2 [expr {$y_md + $half_h(md) + $half_h(r2)}]
+    place core_ms $x_res $y_ms
     place core_md $x_res $y_md
     set y_rb [expr {$y_r2 + $half_h(r2) + $half_h(rb)}]
     set y_r1 [expr {$y_rb + $half_h(rb) + $half_h(r1)}]
@@ -513,17 +527,38 @@ proc half {side} {
     HW m3 $rb_hi $x_link [expr {$x_res - 0.5}] 0.4
     VW m1 $x_res $r1_hi [lindex $rail_vdd 0] 0.26
 
-    # MD gate and drain to the foot of R2, source and ring down to the guard ring
+    # MD gate and drain to the foot of R2
+    # Contacts sit at opposite ends of the short MD columns, so the two risers never meet.
     lassign $cols(core_md) x_source x_drain
     lassign $coly(core_md) d1 d2
     lassign $strap_top(core_md) a b g_y
     VW m1 $x_res [expr {$y_md + $g_y}] $r2_lo 0.26
     V1 $x_res $r2_lo
-    V1 [expr {$x_res + $x_drain}] [expr {$y_md + ($d1 + $d2) / 2.0}]
-    VW m2 [expr {$x_res + $x_drain}] [expr {$y_md + ($d1 + $d2) / 2.0}] $r2_lo 0.26
+    set y_drain [expr {$y_md + $d2 - 0.13}]
+    V1 [expr {$x_res + $x_drain}] $y_drain
+    VW m2 [expr {$x_res + $x_drain}] $y_drain $r2_lo 0.26
     HW m2 $r2_lo $x_res [expr {$x_res + $x_drain + 0.13}] 0.36
-    VW m1 [expr {$x_res + $x_source}] $y_bottom [expr {$y_md + $d1}] 0.23
-    MC [expr {$x_res + $x_source}] [expr {$y_md - $half_h(md)}]
+
+    # MD source down to the footer's drain, footer source to its ring
+    lassign $cols(core_ms) x_foot x_vss
+    lassign $coly(core_ms) f1 f2
+    set y_source [expr {$y_md + $d1 + 0.13}]
+    set y_foot [expr {$y_ms + $f2 - 0.13}]
+    V1 [expr {$x_res + $x_source}] $y_source
+    V1 [expr {$x_res + $x_foot}] $y_foot
+    VW m2 [expr {$x_res + $x_source}] $y_foot $y_source 0.26
+    HW m1 $y_ms [expr {$x_res + $x_vss}] [expr {$x_res + $half_w(ms)}] 0.3
+    MC [expr {$x_res + $half_w(ms)}] $y_ms
+
+    # Footer gate down across vctrl to the en bus, footer ring down to the guard ring
+    # The en bus runs 1.5 um below the coupling capacitor's bottom plate, so g keeps its capacitance.
+    set x_gate [expr {$x_res + ($g1 + $g2) / 2.0}]
+    set en_y [expr {([lindex $bus_en 0] + [lindex $bus_en 1]) / 2.0}]
+    VW m1 $x_gate $en_y [expr {$y_ms + $g_ms}] 0.26
+    V1H $x_gate $en_y
+    set x_tie [expr {$x_res + $half_w(ms)}]
+    MC $x_tie [expr {$y_ms - $half_h(ms)}]
+    VW m1 $x_tie $y_bottom [expr {$y_ms - $half_h(ms)}] 0.3
 }
 
 half 1
@@ -675,6 +710,8 @@ R m2 -$x_bus [lindex $bus_vres 0] $x_bus [lindex $bus_vres 1]
 R m1 -$x_bus [lindex $bus_vss 0] $x_bus [lindex $bus_vss 1]
 set x_in [expr {$x_ring - 0.5}]
 R m2 -$x_in [lindex $bus_vctrl 0] $x_in [lindex $bus_vctrl 1]
+set x_en [expr {$x_res + 0.3}]
+R m2 -$x_en [lindex $bus_en 0] $x_en [lindex $bus_en 1]
 R m1 -$x_in [lindex $rail_vdd 0] $x_in [lindex $rail_vdd 1]
 R m2 -$x_in [lindex $rail_vdd 0] $x_in [lindex $rail_vdd 1]
 R via1 -[expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 0] + 0.2}] [expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 1] - 0.2}]
@@ -715,6 +752,7 @@ pin tn m2 6.0 $y_pmos
 pin vn m2 0 [expr {([lindex $bus_vn 0] + [lindex $bus_vn 1]) / 2.0}]
 pin vres m2 0 [expr {([lindex $bus_vres 0] + [lindex $bus_vres 1]) / 2.0}]
 pin vctrl m2 0 [expr {([lindex $bus_vctrl 0] + [lindex $bus_vctrl 1]) / 2.0}]
+pin en m2 0 [expr {([lindex $bus_en 0] + [lindex $bus_en 1]) / 2.0}]
 
 # Write the cells and the GDS
 save core

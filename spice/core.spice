@@ -1,6 +1,6 @@
 * Plavix core
 
-.subckt core vdd vss tp tn vn vres vctrl
+.subckt core vdd vss tp tn vn vres vctrl en
 
 * Active inductors
 xaip vdd vss tp vn vres active_inductor
@@ -10,6 +10,6 @@ xain vdd vss tn vn vres active_inductor
 xcp vss tp tn vn cross_pair
 
 * Fine tuning
-xvarp vdd vss tp vctrl varactor
-xvarn vdd vss tn vctrl varactor
+xvarp vdd vss tp vctrl en varactor
+xvarn vdd vss tn vctrl en varactor
 .ends core

@@ -7,7 +7,7 @@ xref vdd vss en iref reference
 xdac vdd vss en code0 code1 code2 code3 iref vn band_dac
 
 * Oscillator
-xcore vdd vss tp tn vn vres vctrl core
+xcore vdd vss tp tn vn vres vctrl en core
 
 * Output buffers
 xbufp vdd vss en tp outp buffer

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -240 -260 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -240 -230 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -240 -200 0 0 {name=p3 lab=t}
 C {devices/ipin.sym} -240 -170 0 0 {name=p4 lab=vctrl}
+C {devices/ipin.sym} -240 -140 0 0 {name=p5 lab=en}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CM W=47 L=47 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {4.4 pF, over five times the varactor Cmax} 30 -130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l1 lab=t}
@@ -70,7 +71,13 @@ C {devices/lab_pin.sym} 280 450 0 0 {name=l41 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 600 0 0 {name=MD L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 570 0 1 {name=l42 lab=ref}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l43 lab=ref}
-C {devices/lab_pin.sym} 300 630 0 1 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 300 630 0 1 {name=l44 lab=foot}
 C {devices/lab_pin.sym} 300 600 0 1 {name=l45 lab=vss}
 T {Diode-connected short lvt nfet near its zero-temperature-coefficient current. Its threshold moves with the nfet corner, as the cap_var_lvt C-V midpoint does, and the divider passes about 80% of that shift to the gate.} 340 560 0 0 0.2 0.2 {}
 T {Divider and diode put mid near vdd/2 + 0.2 V at tt with 71 uA from vdd} 340 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 750 0 0 {name=MS L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 720 0 1 {name=l46 lab=foot}
+C {devices/lab_pin.sym} 260 750 0 0 {name=l47 lab=en}
+C {devices/lab_pin.sym} 300 780 0 1 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 300 750 0 1 {name=l49 lab=vss}
+T {Opens the divider when en is low. Its 8 mV drop moves the gate bias by about 2.4 mV at ss_cold (schematic operating point).} 340 720 0 0 0.2 0.2 {}
