@@ -34,8 +34,8 @@ set bus_en {0.75 1.05}
 set bus_vss {23.4 24.4}
 set bus_vres {24.8 25.4}
 set bus_vn {25.8 26.4}
-set rail_vdd {50.6 52.0}
-set y_top 52.7
+set rail_vdd {52.4 53.8}
+set y_top 54.5
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -100,16 +100,17 @@ proc HW {layer y x1 x2 {w 0.4}} {
 }
 
 # Contact alternate columns of a device to two tracks, odd columns to the first
-# A trimmed column has metal 1 only at its track, so it takes its own contact there.
-proc alternate {xs odd_y even_y {trimmed 0}} {
+# A trimmed column has metal 1 only at its track, so it takes its own contacts there.
+# Each column gets a stack of cuts along it, as many as its current needs.
+proc alternate {xs odd_y even_y {trimmed 0} {odd_cuts 1} {even_cuts 1}} {
     foreach x $xs i [lsearch -all $xs *] {
         if {$i % 2} {
             if {$trimmed} {
-                MC $x $odd_y
+                VA MC $x $odd_y 1 $odd_cuts
             }
-            V1 $x $odd_y
+            VA V1 $x $odd_y 1 $odd_cuts
         } else {
-            V1 $x $even_y
+            VA V1 $x $even_y 1 $even_cuts
         }
     }
 }
@@ -343,12 +344,12 @@ proc half {side} {
     HW m2 $t_vdd [expr {[lindex $m2c 0] - 0.3}] [expr {[lindex $mac end] + 0.3}] 0.8
     set x_tank_up [expr {[lindex $m4c end] + 0.45}]
     HW m2 $t_t [expr {$x_tank_spine - 0.3}] [expr {$x_tank_up + 0.19}] 0.5
-    V2 $x_tank_spine $t_t
+    VA V2 [expr {$x_tank_spine + 0.39}] [expr {$t_t + 0.3}] 3 5
     HW m2 $t_lo [expr {[lindex $m4c 1] - 0.2}] [expr {[lindex $m4c end-1] + 0.2}] 0.3
     HW m2 $t_lo [expr {[lindex $mac 0] - 0.1}] [expr {[lindex $mac 1] + 0.4}] 0.8
-    alternate $m2c $t_t $t_vdd
-    alternate $m4c $t_lo $t_t 1
-    alternate $mac $t_lo $t_vdd
+    alternate $m2c $t_t $t_vdd 0 3 2
+    alternate $m4c $t_lo $t_t 1 1 3
+    alternate $mac $t_lo $t_vdd 0 1 2
 
     # Tracks of the n row: drains above, sources below
     set n_off [expr {([lindex $coly(core_mx) 0] + [lindex $coly(core_mx) 1]) / 2.0}]
@@ -359,8 +360,8 @@ proc half {side} {
     HW m2 $n_d [expr {$x_rf - 0.3}] [expr {[lindex $mxc end-1] + 0.2}] 0.3
     HW m2 $n_d [expr {[lindex $mbc 0] - 0.3}] [expr {[lindex $mbc 2] + 0.45}] 0.7
     HW m2 $n_s [expr {[lindex $mxc 0] - 0.3}] [expr {[lindex $mbc end] + 0.3}] 0.7
-    alternate $mxc $n_d $n_s 1
-    alternate $mbc $n_s $n_d
+    alternate $mxc $n_d $n_s 1 1 2
+    alternate $mbc $n_s $n_d 0 2 1
 
     # Feedback resistor and active resistor between x and g
     set mr_y [expr {$y_nmos - 0.155}]
@@ -431,11 +432,12 @@ proc half {side} {
 
     # Sources of the n row down to the vss rail
     set vss_y [expr {([lindex $bus_vss 0] + [lindex $bus_vss 1]) / 2.0}]
-    foreach x [list [lindex $mxc 2] [lindex $mxc 8] [expr {[lindex $mbc 1] + 0.4}]] {
-        V2 $x $n_s
-        V2 $x $vss_y
-        V1 [expr {$x + 0.5}] $vss_y
-        HW m2 $vss_y $x [expr {$x + 0.5}] 0.36
+    foreach x [list [lindex $mxc 2] [lindex $mxc 8] [expr {[lindex $mbc 1] + 0.4}]] cuts {4 4 2} {
+        set x_via [expr {$x + 0.4 * $cuts}]
+        VA V2 $x $n_s $cuts 1
+        VA V2 $x $vss_y $cuts 2
+        VA V1 $x_via $vss_y $cuts 2
+        HW m2 $vss_y $x $x_via 0.78
         VW m3 $x $vss_y $n_s
     }
 
@@ -447,9 +449,11 @@ proc half {side} {
     }
 
     # Sources of the p row and the p rings up to the vdd rail
-    foreach x [list [expr {$x_m2 - 2.9}] [expr {$x_m2 + 1.9}] [expr {$x_ma + 0.45}]] {
-        VW m2 $x $t_vdd [lindex $rail_vdd 0] 0.8
+    # Risers sit on vdd columns, clear of the tank columns beside them
+    foreach i {4 14} {
+        VW m2 [lindex $m2c $i] $t_vdd [lindex $rail_vdd 0] 0.8
     }
+    VW m2 [expr {$x_ma + 0.45}] $t_vdd [lindex $rail_vdd 0] 0.8
     foreach cell {core_m2 core_m4 core_ma} x0 [list $x_m2 $x_m4 $x_ma] {
         set yr [expr {$y_pmos + $half_h([string range $cell 5 end])}]
         MC $x0 $yr
@@ -571,21 +575,18 @@ set mtc [at core_mt 0]
 set mt_off [expr {([lindex $coly(core_mt) 0] + [lindex $coly(core_mt) 1]) / 2.0}]
 set mt_d [expr {$y_nmos + $mt_off + 1.0}]
 set mt_s [expr {$y_nmos + $mt_off - 1.0}]
-HW m2 $mt_d [expr {[lindex $mtc 1] - 0.3}] [expr {[lindex $mtc end-1] + 0.3}] 0.7
-HW m2 $mt_s [expr {[lindex $mtc 0] - 0.3}] [expr {[lindex $mtc end] + 0.3}] 0.7
-foreach x $mtc i [lsearch -all $mtc *] {
-    V1 $x [expr {$i % 2 ? $mt_d : $mt_s}]
-}
+HW m2 $mt_d [expr {[lindex $mtc 1] - 0.3}] [expr {[lindex $mtc end-1] + 0.3}] 1.2
+HW m2 $mt_s [expr {[lindex $mtc 0] - 0.3}] [expr {[lindex $mtc end] + 0.3}] 1.2
+alternate $mtc $mt_d $mt_s 0 2 2
 
-# MT sources down to vss, gate down to vn
-set vss_y [expr {([lindex $bus_vss 0] + [lindex $bus_vss 1]) / 2.0}]
+# MT sources down to the vss plate below the bus, gate down to vn
+set y_land [expr {[lindex $bus_vss 0] - 1.4}]
 foreach x {-6.6 6.6} {
-    set x_via [expr {$x + ($x > 0 ? 0.5 : -0.5)}]
-    V2 $x $mt_s
-    V2 $x $vss_y
-    V1 $x_via $vss_y
-    HW m2 $vss_y $x $x_via 0.36
-    VW m3 $x $vss_y $mt_s
+    VA V2 $x $mt_s 5 3
+    VA V2 $x $y_land 5 3
+    VA V1 $x [expr {$y_land - 1.6}] 7 4
+    VW m2 $x [expr {$y_land - 2.21}] $y_land 2.28
+    VW m3 $x $y_land $mt_s 1.0
 }
 lassign $strap_bot(core_mt) a b ys
 set yv [expr {$y_nmos + $ys - 0.07}]
@@ -636,9 +637,12 @@ proc pair_side {side} {
         set y0 $y_row($row)
 
         # Strap the tail columns on a track through the row
+        # The track is narrow where it crosses the drain column, to keep the tank off the tail.
         HW m2 $y0 0 [expr {[lindex $pc 7] + 0.3}] 0.6
+        HW m2 $y0 [expr {[lindex $pc 5] + 0.24}] [expr {[lindex $pc 7] + 0.3}] 1.22
+        R m2 0 [expr {$y0 - 0.61}] [expr {[lindex $pc 4] + 0.18}] [expr {$y0 + 0.61}]
         foreach i {4 6 7} {
-            V1 [lindex $pc $i] $y0
+            VA V1 [lindex $pc $i] $y0 1 4
         }
 
         # Take the drain to its spine above and below the tail track
@@ -685,11 +689,11 @@ proc pair_side {side} {
     }
 
     # Drop the tail to the drains of MT
-    set x [lindex $pc 6]
-    V2 $x $y_row(top)
-    V2 $x $y_row(bottom)
-    V2 $x $mt_d
-    VW m3 $x $mt_d $y_row(top)
+    set x [expr {([lindex $pc 6] + [lindex $pc 7]) / 2.0}]
+    VA V2 $x $y_row(top) 3 3
+    VA V2 $x $y_row(bottom) 3 3
+    VA V2 $x $mt_d 5 3
+    VW m3 $x $mt_d $y_row(top) 0.9
 
     # Tie the pair's ring to the ring of MT
     set y1 [expr {$y_nmos + $half_h(mt)}]
@@ -716,10 +720,17 @@ R m1 -$x_in [lindex $rail_vdd 0] $x_in [lindex $rail_vdd 1]
 R m2 -$x_in [lindex $rail_vdd 0] $x_in [lindex $rail_vdd 1]
 R via1 -[expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 0] + 0.2}] [expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 1] - 0.2}]
 
-# vss rail down to the guard ring
-foreach x [list 0 [expr {$x_mx - 2.0}] [expr {-$x_mx + 2.0}]] {
-    VW m1 $x $y_bottom [lindex $bus_vss 0] 1.0
-}
+# Feed vdd on metal 3 over the middle of the rail
+# The strap stops short of the coupling capacitors, whose bottom plates are the varactor gates.
+# The rail sits 1.1 um above the ends of the tank spines and the pair's upper links.
+set y_rail [expr {([lindex $rail_vdd 0] + [lindex $rail_vdd 1]) / 2.0}]
+R m3 -$x_bus [lindex $rail_vdd 0] $x_bus [lindex $rail_vdd 1]
+set feed_cuts [expr {int(($x_bus - 1.0) / 0.4)}]
+VA V2 [expr {$x_bus / 2.0}] $y_rail $feed_cuts 3
+VA V2 [expr {-$x_bus / 2.0}] $y_rail $feed_cuts 3
+
+# vss plate from the bus down to the guard ring
+R m1 -$x_bus $y_bottom $x_bus [lindex $bus_vss 1]
 
 # Guard ring around the core, on vss
 proc ring_side {x1 y1 x2 y2} {
@@ -745,7 +756,7 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin vdd m2 [expr {$x_in - 0.1}] [expr {([lindex $rail_vdd 0] + [lindex $rail_vdd 1]) / 2.0}]
+pin vdd m3 0 $y_rail
 pin vss m1 0 [expr {$y_bottom + 0.22}]
 pin tp m2 -6.0 $y_pmos
 pin tn m2 6.0 $y_pmos
