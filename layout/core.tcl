@@ -450,7 +450,7 @@ proc half {side} {
 
     # Sources of the p row and the p rings up to the vdd rail
     # Risers sit on vdd columns, clear of the tank columns beside them
-    foreach i {4 14} {
+    foreach i {4 10 14} {
         VW m2 [lindex $m2c $i] $t_vdd [lindex $rail_vdd 0] 0.8
     }
     VW m2 [expr {$x_ma + 0.45}] $t_vdd [lindex $rail_vdd 0] 0.8
@@ -722,7 +722,8 @@ R via1 -[expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 0] + 0.2}] [expr {$x_in - 
 
 # Feed vdd on metal 3 over the middle of the rail
 # The strap stops short of the coupling capacitors, whose bottom plates are the varactor gates.
-# The rail sits 1.1 um above the ends of the tank spines and the pair's upper links.
+# The rail sits 2.3 um above the tank spines' ends and 2.4 um above the coupling capacitors,
+# which keeps vdd off the tank and the varactor gates.
 set y_rail [expr {([lindex $rail_vdd 0] + [lindex $rail_vdd 1]) / 2.0}]
 R m3 -$x_bus [lindex $rail_vdd 0] $x_bus [lindex $rail_vdd 1]
 set feed_cuts [expr {int(($x_bus - 1.0) / 0.4)}]
