@@ -397,8 +397,8 @@ proc half {side} {
 
     # x from the n row to the drains of M4
     set x_xv [expr {([lindex $m4c 1] + [lindex $m4c 3]) / 2.0}]
-    V2 $x_xv $n_d
-    V2 $x_xv $t_lo
+    VA V2 $x_xv $n_d 4 1
+    VA V2 $x_xv $t_lo 4 1
     VW m3 $x_xv $n_d $t_lo
 
     # vb: MA drain, MB drain, gates of M4 and MA
