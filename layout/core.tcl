@@ -8,6 +8,7 @@ set size(mx) {w 4 l 0.5 nf 12}
 set size(mb) {w 4 l 0.5 nf 3}
 set size(mr) {w 0.42 l 1 nf 1}
 set size(md) {w 0.84 l 0.15 nf 1}
+set size(ms) {w 4 l 0.15 nf 1}
 set size(pair) {w 5 l 0.15 nf 7}
 set size(mt) {w 4 l 0.5 nf 24}
 set res_width 0.35
@@ -29,11 +30,12 @@ set x_cross_spine 3.0
 set x_inner 10.05
 set y_bottom 0.3
 set bus_vctrl {1.2 1.8}
+set bus_en {0.75 1.05}
 set bus_vss {23.4 24.4}
 set bus_vres {24.8 25.4}
 set bus_vn {25.8 26.4}
-set rail_vdd {50.6 52.0}
-set y_top 52.7
+set rail_vdd {52.4 53.8}
+set y_top 54.5
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -64,18 +66,26 @@ proc R {layer x1 y1 x2 y2} {
 set stack(V1) {m1 0.13 0.18 m2 0.18 0.13 via1 0.13 0.13}
 set stack(V2) {m2 0.19 0.19 m3 0.19 0.19 via2 0.14 0.14}
 set stack(V3) {m3 0.21 0.21 m4 0.21 0.21 via3 0.16 0.16}
+set stack(V1H) {m1 0.18 0.13 m2 0.18 0.13 via1 0.13 0.13}
 set stack(MC) {m1 0.115 0.145 mcon 0.085 0.085}
+foreach {kind step} {V1 0.32 V1H 0.32 V2 0.4 V3 0.4 MC 0.36} {
+    set pitch($kind) $step
+}
 
-proc centred {kind x y} {
+# Array of n by m cuts at the kit's pitch, centred at (x, y)
+# Magic fills each via box with as many cuts as fit, so the box grows by one pitch a cut.
+proc VA {kind x y n m} {
     set x [grid $x]
     set y [grid $y]
+    set dx [expr {($n - 1) * $::pitch($kind) / 2.0}]
+    set dy [expr {($m - 1) * $::pitch($kind) / 2.0}]
     foreach {layer half_w half_h} $::stack($kind) {
-        R $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+        R $layer [expr {$x - $half_w - $dx}] [expr {$y - $half_h - $dy}] [expr {$x + $half_w + $dx}] [expr {$y + $half_h + $dy}]
     }
 }
 
-foreach kind {V1 V2 V3 MC} {
-    proc $kind {x y} "centred $kind \$x \$y"
+foreach kind {V1 V1H V2 V3 MC} {
+    proc $kind {x y} "VA $kind \$x \$y 1 1"
 }
 
 # Vertical and horizontal wires of width w
@@ -90,16 +100,17 @@ proc HW {layer y x1 x2 {w 0.4}} {
 }
 
 # Contact alternate columns of a device to two tracks, odd columns to the first
-# A trimmed column has metal 1 only at its track, so it takes its own contact there.
-proc alternate {xs odd_y even_y {trimmed 0}} {
+# A trimmed column has metal 1 only at its track, so it takes its own contacts there.
+# Each column gets a stack of cuts along it, as many as its current needs.
+proc alternate {xs odd_y even_y {trimmed 0} {odd_cuts 1} {even_cuts 1}} {
     foreach x $xs i [lsearch -all $xs *] {
         if {$i % 2} {
             if {$trimmed} {
-                MC $x $odd_y
+                VA MC $x $odd_y 1 $odd_cuts
             }
-            V1 $x $odd_y
+            VA V1 $x $odd_y 1 $odd_cuts
         } else {
-            V1 $x $even_y
+            VA V1 $x $even_y 1 $even_cuts
         }
     }
 }
@@ -235,6 +246,7 @@ columns core_pair
 device core_cv ${pdk}cap_var_lvt [list w $var_width l $var_length nf $var_per_row botc 0 guard 0 full_metal 1]
 columns core_cv
 mos core_md ${pdk}nfet_01v8_lvt [concat $size(md) botc 0]
+mos core_ms ${pdk}nfet_01v8 [concat $size(ms) topc 0]
 device core_rf ${pdk}res_high_po_0p35 [list w $res_width l $rf_length guard 1 full_metal 1]
 device core_rb ${pdk}res_high_po_0p35 [list w $res_width l $rb_length guard 1 full_metal 1]
 device core_r1 ${pdk}res_high_po_0p35 [list w $res_width l $r1_length guard 1 full_metal 1]
@@ -272,7 +284,7 @@ load core
 box values 0 0 0 0
 
 # Cell extents
-foreach c {m2 m4 ma mx mb mt mr md pair rf rb r1 r2 cm} {
+foreach c {m2 m4 ma mx mb mt mr md ms pair rf rb r1 r2 cm} {
     lassign $bbox(core_$c) x1 y1 x2 y2
     set half_w($c) $x2
     set half_h($c) $y2
@@ -306,7 +318,7 @@ proc at {cell x0} {
 # Draw one half: the active inductor, its varactor and coupling capacitor
 proc half {side} {
     global y_pmos y_nmos x_m2 x_m4 x_ma x_mr x_rf x_mx x_mb x_cm y_cm x_plate
-    global x_res x_cv y_cv1 y_cv2 bus_vctrl bus_vss bus_vres bus_vn rail_vdd
+    global x_res x_cv y_cv1 y_cv2 bus_vctrl bus_en bus_vss bus_vres bus_vn rail_vdd
     global cols coly strap_top strap_bot half_h half_w y_bottom x_ring x_tank_spine
     set ::mirror $side
 
@@ -332,12 +344,12 @@ proc half {side} {
     HW m2 $t_vdd [expr {[lindex $m2c 0] - 0.3}] [expr {[lindex $mac end] + 0.3}] 0.8
     set x_tank_up [expr {[lindex $m4c end] + 0.45}]
     HW m2 $t_t [expr {$x_tank_spine - 0.3}] [expr {$x_tank_up + 0.19}] 0.5
-    V2 $x_tank_spine $t_t
+    VA V2 [expr {$x_tank_spine + 0.39}] [expr {$t_t + 0.3}] 3 5
     HW m2 $t_lo [expr {[lindex $m4c 1] - 0.2}] [expr {[lindex $m4c end-1] + 0.2}] 0.3
     HW m2 $t_lo [expr {[lindex $mac 0] - 0.1}] [expr {[lindex $mac 1] + 0.4}] 0.8
-    alternate $m2c $t_t $t_vdd
-    alternate $m4c $t_lo $t_t 1
-    alternate $mac $t_lo $t_vdd
+    alternate $m2c $t_t $t_vdd 0 3 2
+    alternate $m4c $t_lo $t_t 1 1 3
+    alternate $mac $t_lo $t_vdd 0 1 2
 
     # Tracks of the n row: drains above, sources below
     set n_off [expr {([lindex $coly(core_mx) 0] + [lindex $coly(core_mx) 1]) / 2.0}]
@@ -348,8 +360,8 @@ proc half {side} {
     HW m2 $n_d [expr {$x_rf - 0.3}] [expr {[lindex $mxc end-1] + 0.2}] 0.3
     HW m2 $n_d [expr {[lindex $mbc 0] - 0.3}] [expr {[lindex $mbc 2] + 0.45}] 0.7
     HW m2 $n_s [expr {[lindex $mxc 0] - 0.3}] [expr {[lindex $mbc end] + 0.3}] 0.7
-    alternate $mxc $n_d $n_s 1
-    alternate $mbc $n_s $n_d
+    alternate $mxc $n_d $n_s 1 1 2
+    alternate $mbc $n_s $n_d 0 2 1
 
     # Feedback resistor and active resistor between x and g
     set mr_y [expr {$y_nmos - 0.155}]
@@ -385,8 +397,8 @@ proc half {side} {
 
     # x from the n row to the drains of M4
     set x_xv [expr {([lindex $m4c 1] + [lindex $m4c 3]) / 2.0}]
-    V2 $x_xv $n_d
-    V2 $x_xv $t_lo
+    VA V2 $x_xv $n_d 4 1
+    VA V2 $x_xv $t_lo 4 1
     VW m3 $x_xv $n_d $t_lo
 
     # vb: MA drain, MB drain, gates of M4 and MA
@@ -420,11 +432,12 @@ proc half {side} {
 
     # Sources of the n row down to the vss rail
     set vss_y [expr {([lindex $bus_vss 0] + [lindex $bus_vss 1]) / 2.0}]
-    foreach x [list [lindex $mxc 2] [lindex $mxc 8] [expr {[lindex $mbc 1] + 0.4}]] {
-        V2 $x $n_s
-        V2 $x $vss_y
-        V1 [expr {$x + 0.5}] $vss_y
-        HW m2 $vss_y $x [expr {$x + 0.5}] 0.36
+    foreach x [list [lindex $mxc 2] [lindex $mxc 8] [expr {[lindex $mbc 1] + 0.4}]] cuts {4 4 2} {
+        set x_via [expr {$x + 0.4 * $cuts}]
+        VA V2 $x $n_s $cuts 1
+        VA V2 $x $vss_y $cuts 2
+        VA V1 $x_via $vss_y $cuts 2
+        HW m2 $vss_y $x $x_via 0.78
         VW m3 $x $vss_y $n_s
     }
 
@@ -436,9 +449,11 @@ proc half {side} {
     }
 
     # Sources of the p row and the p rings up to the vdd rail
-    foreach x [list [expr {$x_m2 - 2.9}] [expr {$x_m2 + 1.9}] [expr {$x_ma + 0.45}]] {
-        VW m2 $x $t_vdd [lindex $rail_vdd 0] 0.8
+    # Risers sit on vdd columns, clear of the tank columns beside them
+    foreach i {4 10 14} {
+        VW m2 [lindex $m2c $i] $t_vdd [lindex $rail_vdd 0] 0.8
     }
+    VW m2 [expr {$x_ma + 0.45}] $t_vdd [lindex $rail_vdd 0] 0.8
     foreach cell {core_m2 core_m4 core_ma} x0 [list $x_m2 $x_m4 $x_ma] {
         set yr [expr {$y_pmos + $half_h([string range $cell 5 end])}]
         MC $x0 $yr
@@ -478,10 +493,13 @@ proc half {side} {
     V2 $x_wv $vctrl_y
     VW m3 $x_wv $vctrl_y $y_cv2
 
-    # Bias divider of the varactor gates: MD from vss, R2 to it, RB to g, R1 to vdd
-    # MD sits clear of the vctrl bus, so that its drain can rise on metal 2.
-    set y_md [expr {$y_bottom + 1.1 + $half_h(md)}]
+    # Bias divider of the varactor gates: footer MS on vss, diode MD, R2, RB to g, R1 to vdd
+    # The footer's gate row sits 0.5 um above the vctrl bus, so MD and its drain riser clear the buses.
+    lassign $strap_bot(core_ms) g1 g2 g_ms
+    set y_ms [expr {[lindex $bus_vctrl 1] + 0.5 - $g_ms}]
+    set y_md [expr {$y_ms + $half_h(ms) + $half_h(md)}]
     set y_r2 [expr {$y_md + $half_h(md) + $half_h(r2)}]
+    place core_ms $x_res $y_ms
     place core_md $x_res $y_md
     set y_rb [expr {$y_r2 + $half_h(r2) + $half_h(rb)}]
     set y_r1 [expr {$y_rb + $half_h(rb) + $half_h(r1)}]
@@ -513,17 +531,38 @@ proc half {side} {
     HW m3 $rb_hi $x_link [expr {$x_res - 0.5}] 0.4
     VW m1 $x_res $r1_hi [lindex $rail_vdd 0] 0.26
 
-    # MD gate and drain to the foot of R2, source and ring down to the guard ring
+    # MD gate and drain to the foot of R2
+    # Contacts sit at opposite ends of the short MD columns, so the two risers never meet.
     lassign $cols(core_md) x_source x_drain
     lassign $coly(core_md) d1 d2
     lassign $strap_top(core_md) a b g_y
     VW m1 $x_res [expr {$y_md + $g_y}] $r2_lo 0.26
     V1 $x_res $r2_lo
-    V1 [expr {$x_res + $x_drain}] [expr {$y_md + ($d1 + $d2) / 2.0}]
-    VW m2 [expr {$x_res + $x_drain}] [expr {$y_md + ($d1 + $d2) / 2.0}] $r2_lo 0.26
+    set y_drain [expr {$y_md + $d2 - 0.13}]
+    V1 [expr {$x_res + $x_drain}] $y_drain
+    VW m2 [expr {$x_res + $x_drain}] $y_drain $r2_lo 0.26
     HW m2 $r2_lo $x_res [expr {$x_res + $x_drain + 0.13}] 0.36
-    VW m1 [expr {$x_res + $x_source}] $y_bottom [expr {$y_md + $d1}] 0.23
-    MC [expr {$x_res + $x_source}] [expr {$y_md - $half_h(md)}]
+
+    # MD source down to the footer's drain, footer source to its ring
+    lassign $cols(core_ms) x_foot x_vss
+    lassign $coly(core_ms) f1 f2
+    set y_source [expr {$y_md + $d1 + 0.13}]
+    set y_foot [expr {$y_ms + $f2 - 0.13}]
+    V1 [expr {$x_res + $x_source}] $y_source
+    V1 [expr {$x_res + $x_foot}] $y_foot
+    VW m2 [expr {$x_res + $x_source}] $y_foot $y_source 0.26
+    HW m1 $y_ms [expr {$x_res + $x_vss}] [expr {$x_res + $half_w(ms)}] 0.3
+    MC [expr {$x_res + $half_w(ms)}] $y_ms
+
+    # Footer gate down across vctrl to the en bus, footer ring down to the guard ring
+    # The en bus runs 1.5 um below the coupling capacitor's bottom plate, so g keeps its capacitance.
+    set x_gate [expr {$x_res + ($g1 + $g2) / 2.0}]
+    set en_y [expr {([lindex $bus_en 0] + [lindex $bus_en 1]) / 2.0}]
+    VW m1 $x_gate $en_y [expr {$y_ms + $g_ms}] 0.26
+    V1H $x_gate $en_y
+    set x_tie [expr {$x_res + $half_w(ms)}]
+    MC $x_tie [expr {$y_ms - $half_h(ms)}]
+    VW m1 $x_tie $y_bottom [expr {$y_ms - $half_h(ms)}] 0.3
 }
 
 half 1
@@ -536,21 +575,18 @@ set mtc [at core_mt 0]
 set mt_off [expr {([lindex $coly(core_mt) 0] + [lindex $coly(core_mt) 1]) / 2.0}]
 set mt_d [expr {$y_nmos + $mt_off + 1.0}]
 set mt_s [expr {$y_nmos + $mt_off - 1.0}]
-HW m2 $mt_d [expr {[lindex $mtc 1] - 0.3}] [expr {[lindex $mtc end-1] + 0.3}] 0.7
-HW m2 $mt_s [expr {[lindex $mtc 0] - 0.3}] [expr {[lindex $mtc end] + 0.3}] 0.7
-foreach x $mtc i [lsearch -all $mtc *] {
-    V1 $x [expr {$i % 2 ? $mt_d : $mt_s}]
-}
+HW m2 $mt_d [expr {[lindex $mtc 1] - 0.3}] [expr {[lindex $mtc end-1] + 0.3}] 1.2
+HW m2 $mt_s [expr {[lindex $mtc 0] - 0.3}] [expr {[lindex $mtc end] + 0.3}] 1.2
+alternate $mtc $mt_d $mt_s 0 2 2
 
-# MT sources down to vss, gate down to vn
-set vss_y [expr {([lindex $bus_vss 0] + [lindex $bus_vss 1]) / 2.0}]
+# MT sources down to the vss plate below the bus, gate down to vn
+set y_land [expr {[lindex $bus_vss 0] - 1.4}]
 foreach x {-6.6 6.6} {
-    set x_via [expr {$x + ($x > 0 ? 0.5 : -0.5)}]
-    V2 $x $mt_s
-    V2 $x $vss_y
-    V1 $x_via $vss_y
-    HW m2 $vss_y $x $x_via 0.36
-    VW m3 $x $vss_y $mt_s
+    VA V2 $x $mt_s 5 3
+    VA V2 $x $y_land 5 3
+    VA V1 $x [expr {$y_land - 1.6}] 7 4
+    VW m2 $x [expr {$y_land - 2.21}] $y_land 2.28
+    VW m3 $x $y_land $mt_s 1.0
 }
 lassign $strap_bot(core_mt) a b ys
 set yv [expr {$y_nmos + $ys - 0.07}]
@@ -601,9 +637,12 @@ proc pair_side {side} {
         set y0 $y_row($row)
 
         # Strap the tail columns on a track through the row
+        # The track is narrow where it crosses the drain column, to keep the tank off the tail.
         HW m2 $y0 0 [expr {[lindex $pc 7] + 0.3}] 0.6
+        HW m2 $y0 [expr {[lindex $pc 5] + 0.24}] [expr {[lindex $pc 7] + 0.3}] 1.22
+        R m2 0 [expr {$y0 - 0.61}] [expr {[lindex $pc 4] + 0.18}] [expr {$y0 + 0.61}]
         foreach i {4 6 7} {
-            V1 [lindex $pc $i] $y0
+            VA V1 [lindex $pc $i] $y0 1 4
         }
 
         # Take the drain to its spine above and below the tail track
@@ -650,11 +689,11 @@ proc pair_side {side} {
     }
 
     # Drop the tail to the drains of MT
-    set x [lindex $pc 6]
-    V2 $x $y_row(top)
-    V2 $x $y_row(bottom)
-    V2 $x $mt_d
-    VW m3 $x $mt_d $y_row(top)
+    set x [expr {([lindex $pc 6] + [lindex $pc 7]) / 2.0}]
+    VA V2 $x $y_row(top) 3 3
+    VA V2 $x $y_row(bottom) 3 3
+    VA V2 $x $mt_d 5 3
+    VW m3 $x $mt_d $y_row(top) 0.9
 
     # Tie the pair's ring to the ring of MT
     set y1 [expr {$y_nmos + $half_h(mt)}]
@@ -675,14 +714,24 @@ R m2 -$x_bus [lindex $bus_vres 0] $x_bus [lindex $bus_vres 1]
 R m1 -$x_bus [lindex $bus_vss 0] $x_bus [lindex $bus_vss 1]
 set x_in [expr {$x_ring - 0.5}]
 R m2 -$x_in [lindex $bus_vctrl 0] $x_in [lindex $bus_vctrl 1]
+set x_en [expr {$x_res + 0.3}]
+R m2 -$x_en [lindex $bus_en 0] $x_en [lindex $bus_en 1]
 R m1 -$x_in [lindex $rail_vdd 0] $x_in [lindex $rail_vdd 1]
 R m2 -$x_in [lindex $rail_vdd 0] $x_in [lindex $rail_vdd 1]
 R via1 -[expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 0] + 0.2}] [expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 1] - 0.2}]
 
-# vss rail down to the guard ring
-foreach x [list 0 [expr {$x_mx - 2.0}] [expr {-$x_mx + 2.0}]] {
-    VW m1 $x $y_bottom [lindex $bus_vss 0] 1.0
-}
+# Feed vdd on metal 3 over the middle of the rail
+# The strap stops short of the coupling capacitors, whose bottom plates are the varactor gates.
+# The rail sits 2.3 um above the tank spines' ends and 2.4 um above the coupling capacitors,
+# which keeps vdd off the tank and the varactor gates.
+set y_rail [expr {([lindex $rail_vdd 0] + [lindex $rail_vdd 1]) / 2.0}]
+R m3 -$x_bus [lindex $rail_vdd 0] $x_bus [lindex $rail_vdd 1]
+set feed_cuts [expr {int(($x_bus - 1.0) / 0.4)}]
+VA V2 [expr {$x_bus / 2.0}] $y_rail $feed_cuts 3
+VA V2 [expr {-$x_bus / 2.0}] $y_rail $feed_cuts 3
+
+# vss plate from the bus down to the guard ring
+R m1 -$x_bus $y_bottom $x_bus [lindex $bus_vss 1]
 
 # Guard ring around the core, on vss
 proc ring_side {x1 y1 x2 y2} {
@@ -708,13 +757,14 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin vdd m2 [expr {$x_in - 0.1}] [expr {([lindex $rail_vdd 0] + [lindex $rail_vdd 1]) / 2.0}]
+pin vdd m3 0 $y_rail
 pin vss m1 0 [expr {$y_bottom + 0.22}]
 pin tp m2 -6.0 $y_pmos
 pin tn m2 6.0 $y_pmos
 pin vn m2 0 [expr {([lindex $bus_vn 0] + [lindex $bus_vn 1]) / 2.0}]
 pin vres m2 0 [expr {([lindex $bus_vres 0] + [lindex $bus_vres 1]) / 2.0}]
 pin vctrl m2 0 [expr {([lindex $bus_vctrl 0] + [lindex $bus_vctrl 1]) / 2.0}]
+pin en m2 0 [expr {([lindex $bus_en 0] + [lindex $bus_en 1]) / 2.0}]
 
 # Write the cells and the GDS
 save core
