@@ -8,19 +8,19 @@ C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -580 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -560 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} -600 -540 0 0 {name=p4 lab=iref}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1[3:0] L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1[7:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {diode side of the beta multiplier, 4 copies for matching} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MP2[15:0] L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode side of the beta multiplier, 8 copies of 4/0.5 um} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MP2[63:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l5 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l6 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l7 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {16 copies set the gm ratio; the pair runs near weak inversion, so the current moves less with the corner} 460 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 -450 0 0 {name=R1 W=1 L=7.2 model=res_high_po spiceprefix=X mult=1}
+T {64 copies set a ratio of 8 at four times the W/L of the 4:16 pair; deeper in weak inversion the current follows R once, not twice} 460 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 -450 0 0 {name=R1 W=1 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -480 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -420 0 1 {name=l10 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 400 -450 0 0 {name=l11 sig_type=std_logic lab=vss}
