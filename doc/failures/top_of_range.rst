@@ -95,7 +95,8 @@ attempt met the bar. The reasons come after the list.
    stable (an ideal capacitor in the scratch deck). Alone, the new loop gave 12.1, 9.7, 12.0 and
    15.6 uA at tt, ss_hot, ss_cold and ff_cold, so the cold ratio was 1.30, but it fell to 0.81 of
    tt at ss_hot. With R1 at 9.0 um, so that ff_cold stays at 61.6 uA, the sum gave 58.1, 53.0,
-   41.7 and 61.6 uA. The reference took 89 ns to settle at ss_hot. Missed: ss_hot is below 55.2 uA and ss_cold is 41.7 uA.
+   41.7 and 61.6 uA. The reference took 89 ns to settle at ss_hot. Missed: ss_hot is below
+   55.2 uA and ss_cold is 41.7 uA.
 
    Earlier versions of the same loop, with a regular nfet as the Vgs device or with 1 um pfets,
    had no room at ss_cold. There the lvt pfet diode takes 0.8 V to 0.95 V of the 1.62 V, which
