@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/plavix.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all setup netlists logic test unit signoff typical plan figures divider-sweep inductor clean \
+.PHONY: all setup netlists logic test unit signoff typical plan figures divider-sweep inductor em-currents clean \
 	datasheet-runs datasheet-plots datasheet-tables
 
 all: netlists layout core-netlist logic
@@ -150,6 +150,11 @@ datasheet-tables: setup
 	$(PYTHON) doc/spec_table.py "the sign-off run of make test" doc/spec_figures.rst \
 	  build/signoff/plavix/spec/values.csv signoff/plavix.toml build/signoff/core/spec/values.csv signoff/core.toml
 	$(PYTHON) doc/model_table.py "the sign-off run of make test" build/signoff/plavix/spec/model doc/model_parameters.rst
+
+# Currents of the core's DC paths at the electromigration corner, code 15
+em-currents: setup netlists layout core-netlist
+	signoff sim benches/datasheet.toml bias --corner ff_hot --samples 0 -j 1 --at code=15 --out build/em/bias
+	signoff sim benches/datasheet.toml whole --corner ff_hot --samples 0 -j 1 --at code=15 --at vctrl_frac=1 --out build/em/whole
 
 # Divider over frequency at ss_cold
 divider-sweep: setup netlists

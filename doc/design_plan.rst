@@ -1,0 +1,289 @@
+Design plan
+===========
+
+This page holds the budgets that the design is sized to. A budget is the project's own target
+for a block or a margin, set so that the specification's limits hold with room to spare. Where
+a budget is missed, the pending list and the design notes cite it by this page's section. The
+specification's limits and the project rows are in the sign-off configuration, and a budget
+never replaces one of them.
+
+Each table gives the budget, its target, the figure reached and the run that made it. "Sign-off
+run" means the run of ``make test`` in the closing CI run, with the core from its extraction and
+the reference, band DAC, buffers and divider as schematics.
+
+Frequency plan
+--------------
+
+The lowest top must stay above the highest bottom by the 2.0 that 600 MHz to 1.2 GHz needs,
+with room for the mismatch spread. The first release met the limits with about 1% to spare at
+each end, so the second release takes its margin from the reference's corner spread at -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Reference current at ss_cold and ff_cold
+     - at least 47 uA and at most 62 uA
+     - @REF_CURRENTS@
+     - bias bench, schematic
+   * - f(15, vdd) at ss_cold, nominal
+     - at least 1235 MHz
+     - @TOP_SS_COLD@
+     - sign-off run, band bench, extracted core
+   * - f(15, vdd) at ss_cold and ss_hot, nominal, three sigma of the mismatch budget above
+       1200 MHz (first release)
+     - at least 1260 MHz
+     - @TOP_NOMINAL_BOTH@
+     - sign-off run, band bench, extracted core
+   * - f(0, 0) at ff_cold, 20 mismatch samples
+     - at most 591 MHz (1.5% below the limit)
+     - @BOTTOM_MISMATCH@
+     - sign-off run, band bench, extracted core
+   * - Reach f(15, vdd) / f(0, 0) at tt
+     - at least 3.25 (3.5 at the first cut's corner spread)
+     - 3.18 to 3.23 at every corner
+     - ``make plan`` of the first release, extracted core
+   * - Band 0 to 1 overlap at the worst corner
+     - at least 30%
+     - @OVERLAP@
+     - sign-off run, pair bench, extracted core
+   * - f(vdd/2) between the band edges
+     - 25% to 75% of the band at every corner
+     - 36% to 64%
+     - ``make plan`` of the first release, extracted core
+   * - Local exponent a in f ~ I^a
+     - measured before sizing further
+     - 0.27 to 0.46
+     - ``make plan`` of the first release, extracted core
+
+Mismatch
+--------
+
+Every consumer copies one vn, so the reference and the band DAC move the whole oscillator
+together. The sigma of f over the 20 samples of a mismatch row is budgeted so that a three-sigma
+die still meets the frequency limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Sigma of f at code 0, vctrl = 0, ff_cold
+     - at most 2%
+     - 2.75%
+     - sign-off run of the first release, band bench, 20 samples, extracted core
+   * - Sigma of f at code 15, vctrl = vdd, ss_hot
+     - at most 1.5%
+     - 0.99%
+     - sign-off run of the first release, band bench, 20 samples, extracted core
+
+Start-up
+--------
+
+The 200 ns from enable are split between the bias and the growth of the oscillation from its
+1 mV seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Reference and band DAC settled after en
+     - at most 60 ns (40 ns reference, 20 ns DAC and mirrors)
+     - @DAC_SETTLE@
+     - bias bench, schematic
+   * - Growth rate at code 0, vctrl = 0, ss_cold (project rows startup_growth and
+       startup_growth_mismatch)
+     - at least 1e8 /s, that is G of at least 1 + 2 Q (1e8) / w
+     - @GROWTH@
+     - sign-off run, startup bench, extracted core
+
+Tank and headroom
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Active-inductor drop at ss_cold
+     - at most 0.57 V (tank DC at least 1.05 V)
+     - tank DC 1.26 V to 1.38 V
+     - band bench at ss_cold, codes 0 and 15, extracted core (first release)
+   * - Tail Vds with the tank at its lowest
+     - at least Vdsat + 0.1 V
+     - Vdsat + 0.28 V at code 15, vctrl = 0, ss_cold
+     - band bench at ss_cold with the tail saved, extracted core (first release)
+   * - Feedback resistor's move over the corners
+     - at most 25%
+     - vres = vdd keeps the MOS a weak trim on res_high_po
+     - inductor bench, schematic leaf
+
+Output and divider
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Buffer rating
+     - 1.5 GHz into 100 fF, the divider's driver and 15 fF of wire
+     - @BUFFER@
+     - sign-off run, buffer bench at code 15, vctrl = vdd, extracted core
+   * - Divider rating (project row divider_rating)
+     - 1.25 times each corner's top, 2.5 GHz
+     - divides by 8 at 2.5 GHz at every corner
+     - sign-off run, divider bench, schematic
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget at code 15, tt
+     - Target
+     - Reached
+     - Run
+   * - Core
+     - 12.5 mW
+     - included in the total
+     - whole bench, extracted core
+   * - Buffers and divider
+     - 4 mW
+     - included in the total
+     - whole bench, extracted core
+   * - Reference and band DAC (first release)
+     - 0.5 mW
+     - @REF_POWER@
+     - bias bench at tt, code 15, schematic
+   * - Reference, band DAC and bias filter (second release)
+     - 1 mW
+     - @REF_POWER@ without the filter, which is not built
+     - bias bench at tt, code 15, schematic
+   * - Total
+     - 15 mW, against the specification's 20 mW
+     - @POWER@
+     - sign-off run, whole bench, extracted core
+   * - Supply current with en low, tt (project row idle_current)
+     - at most 1 uA, aim 100 nA
+     - @IDLE@
+     - sign-off run, powerdown bench, extracted core
+
+Phase noise
+-----------
+
+The estimate is a Leeson figure from .noise at the operating point, with each bias path added
+through its own frequency sensitivity (ngspice has no periodic noise analysis). Figures are at
+1 MHz from the carrier, code 4, tt, vctrl = vdd/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Bias term on vn, first release
+     - at most -91 dBc/Hz
+     - @BIAS_NOISE@
+     - sign-off run, noise bench, extracted core
+   * - Upstream bias through the quiet-bias filter
+     - at most -99 dBc/Hz
+     - the filter is not built
+     -
+   * - The core's own bias devices (MX, the tail, the replica sinks)
+     - at most -95 dBc/Hz
+     - not counted yet (about -90.5 dBc/Hz by calculation)
+     -
+   * - Total with the quiet bias
+     - at most -90 dBc/Hz, aim -95 dBc/Hz
+     - not built
+     -
+   * - Quiet-bias filter
+     - corner at most 50 kHz, Cf at least 12 pF of nfet gate
+     - not built
+     -
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Electromigration on every DC path of the core
+     - at most half the kit's limit at code 15, ff, 1.98 V, 85 C, res low
+     - @EM@
+     - design note 'Electromigration in the core'
+   * - Core area (row area of the core's configuration)
+     - at most 20000 um2
+     - @AREA@
+     - core sign-off run, drawn layout
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - CI on a fresh clone, 8 cores
+     - under 30 minutes
+     - @CI_TIME@
+     - closing CI run
+   * - Longest single process
+     - under 10 minutes
+     - @LONGEST@
+     - closing CI run
+   * - Fault phase of the macro's sign-off
+     - about 2 minutes
+     - @FAULTS@
+     - closing CI run
+
+Band search
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - Budget
+     - Target
+     - Reached
+     - Run
+   * - Counter clock at the top of every corner's range
+     - 312.5 MHz with a 5% derate at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95
+     - @SLACK@
+     - flow bench, routed layout
+   * - Settling after each code change, window
+     - 16 cycles of clk, 512-cycle window (0.056% a count at 900 MHz)
+     - as built
+     - logic bench
