@@ -216,6 +216,123 @@ the checks. One case (DR19) came from a simulation of the first cut.
        only within the start-up split.
      - Noise bench at tt, code 4, extracted core: bias term -78.9 dBc/Hz and total
        -78.9 dBc/Hz against the tank's -100.6 dBc/Hz, so the estimate now carries the bias.
-       The plan's -91 dBc/Hz for the bias term is missed after three attempts (pending row
+       The -91 dBc/Hz budget for the bias term (Design plan, Phase noise) is missed after three attempts (pending row
        bias_noise_budget; design note on bias noise).
 
+
+Cases from the review of the first release
+------------------------------------------
+
+The first release met every row of the specification with the core drawn. Its review, by
+simulation and reading, found DR20 to DR26, and the revised plan for the second release was read
+once more by calculation only, which found DR27 to DR31. The quiet-bias cases (DR22, DR25, DR27
+and DR28) are answered by the hold mode, which is not built yet; the last column names the runs
+that must show them once it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - DR20
+     - The top's 20 mismatch samples ran only at ss_hot. The same seeds at ss_cold, code 15,
+       vctrl = vdd put 7 samples below 1200 MHz (worst 1182.0 MHz), and 10 fF of wire per side
+       on tp and tn, which the top netlist did not carry, takes about 9 MHz more.
+     - about a third of dice miss the top at slow and cold
+     - Wire of 10 fF per side on tp and tn in the top netlist. Project row f_top_cold_mismatch.
+       The reference's ratio pair runs deeper in weak inversion (8 against 64 pfets of
+       4/0.5 um, R1 at 8.9 um), so its current follows the resistor corner about once instead
+       of 1.46 times (design note 'Top of the range at slow and cold').
+     - Project row f_top_cold_mismatch (band bench, ss_cold, code 15, vctrl_frac 1,
+       20 samples): @F_TOP_COLD_MM@. f_bottom_mismatch holds at @F_BOTTOM_MM@.
+   * - DR21
+     - The core's tail sources, tail and pair via2 and tank spine used single cuts where 1.1 mA
+       to 2.1 mA flows at code 15.
+     - electromigration overstress
+     - Via arrays and straps at half the kit's limit on every DC path (see DR30).
+     - Design note 'Electromigration in the core', the via counts of layout/core.tcl, and LVS
+       and DRC in the core's sign-off run.
+   * - DR22
+     - The phase-noise estimate leaves out the core's own bias devices, whose noise is
+       uncorrelated per side and not on vn (MX on one side at +2.75 GHz/V and the tail at
+       -1.53 GHz/V add about -90.5 dBc/Hz at code 4, tt), and the bias keeps the estimate about
+       22 dB above what the tank allows.
+     - the stretch figure reads too good
+     - A bias filter with a hold input, and an estimate that counts each core bias device with
+       its own sensitivity, the varactor bias networks and vctrl.
+     - Not built. To be shown by the noise bench with hold high printing every part, a project
+       row of at most -90 dBc/Hz at code 4, tt, and a tone check of the FM part within 1 dB.
+   * - DR23
+     - With en low the macro drew 372.5 uA at tt, because the divider's squaring drivers rest
+       at their trip point and the varactor bias dividers have no switch.
+     - a disabled LO that draws a third of a milliamp
+     - en footers and parked gates in both divider drivers, the TSPC stages parked with div low,
+       and an nfet footer under each varactor bias divider in the drawn core.
+     - Project row idle_current (powerdown bench, 2.1 us after en falls on the running macro,
+       tt): @IDLE@. The other corners are in the datasheet.
+   * - DR24
+     - The licon.16 stand-in was the kit's KLayout deck, which has that rule commented out.
+     - an open DRC item with no check behind it
+     - The project's own check that every tap shape outside poly holds a licon
+       (layout/tap_licon.drc), run by ``make test`` on the core's GDS and on a copy with a
+       planted bare tap.
+     - ``make tap-check`` in CI, and tests/test_tap_licon.py on small cases with a known answer.
+   * - DR25
+     - The model's supply term is fitted at code 7, vdd/2 only, and gives up to 4.46% of error
+       at the band edges at 1.62 V, because the varactor's bias follows vdd while the model
+       holds its C-V midpoint in volts.
+     - the model misses its 3% agreement over the supply range
+     - Supply points at the band edges in the fit and in a held-out set, with the midpoint and
+       depth following vdd.
+     - Not built. To be shown by the model bench printing the supply set apart at every corner.
+   * - DR26
+     - CI took 39.3 minutes on 8 cores on a fresh clone.
+     - costs the CI aim
+     - See DR31.
+     - .ci/run printing its wall time and each step's.
+   * - DR27
+     - A system that ties hold to done re-enables with the filter in, because done stays high
+       while en is low, and the tank starts after about 5 us.
+     - blocks the start-up rows in the connection that the plan prescribes
+     - hold qualified inside the macro by en high for at least 1 us.
+     - Not built. To be shown by a project row running the start-up bench with hold tied high at
+       codes 0 and 15.
+   * - DR28
+     - The search writes its last code on the edge that raises done, so a filter on done would
+       hold the upper code's bias.
+     - costs lock time and a 50 MHz kick
+     - 16 cycles of settling after the last code write before done, and a lag of Rf Cf on the
+       band current in the model while hold is high.
+     - Not built. To be shown by the logic bench asserting a steady code for 16 cycles before
+       done and while done is high, and a case changing code with hold high.
+   * - DR29
+     - Writing the top's lever as a smaller droop of the reference at ss_cold also changes its
+       temperature slope, which lifts ff_cold by the same factor and breaks f_bottom.
+     - blocks f_bottom and f_bottom_mismatch
+     - The lever is the process and resistor part at -40 C, checked on the bias bench first
+       (at least 47 uA at ss_cold, at most 62 uA at ff_cold).
+     - Bias bench at every corner: @REF_CURRENTS@. The bar is missed after three recorded
+       attempts, because R1's own corner spread (1.30 between the cold corners) is nearly the
+       whole of 62/47 (design note 'Top of the range at slow and cold'), but the band rows that
+       it guards are met.
+   * - DR30
+     - The electromigration budget took the tail current at ff_cold. The kit's limits are given
+       at 90 C and the reference rises 1.44 times from -40 C to 85 C, so the tail and each M2
+       stack carry about 3.05 mA at ff, 1.98 V, 85 C, res low.
+     - over-limit vias at hot and fast
+     - Currents taken at code 15, ff, 1.98 V, 85 C, res low, with the full tail current on every
+       tail path.
+     - ``make em-currents`` (bias and whole benches at that corner) and the design note
+       'Electromigration in the core'.
+   * - DR31
+     - Splitting the model bench over two processes a corner cannot bring CI under 30 minutes,
+       because the model is not the critical path, and the planted DAC fault reran it at four
+       corners.
+     - costs the CI aim
+     - The DAC fault is aimed at the project row model_agreement_tt, and the model bench deals
+       its 40 points out to four ngspice processes.
+     - The closing CI run: @CI_TIME@, fault phase @FAULTS@.

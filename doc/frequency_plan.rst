@@ -81,7 +81,7 @@ What the numbers say
 The drawn core costs reach. On the schematic core the same plan gave 3.62 to 3.70; the
 extraction adds fixed capacitance on the tank and on the gyrator's internal nodes, which lowers
 every band and cuts the fine tuning from 31% to 42% of centre to 24% to 33%. The reach is now
-3.18 to 3.23 at every corner, below the plan's 3.5, and the plan closes only because the new
+3.18 to 3.23 at every corner, below the reach budget of 3.5 (Design plan, Frequency plan), and the plan closes only because the new
 reference narrowed the corner spread: the lowest top is 1209 MHz at ss_cold and the highest
 bottom 554 MHz at ff_cold, a ratio of 2.18 against the 2.0 that f_top and f_bottom need.
 

@@ -1,8 +1,8 @@
 Band reach short of the plan
 ============================
 
-The first cut gave f(15, vdd) / f(0, 0) of 2.94 to 3.00 against the plan's 3.5 (``make plan``,
-band bench, schematic). The local exponent a in f ~ I^a is 0.31 to 0.47, not the plan's 0.5 to
+The first cut gave f(15, vdd) / f(0, 0) of 2.94 to 3.00 against the reach budget of 3.5 (Design plan, Frequency plan; ``make plan``,
+band bench, schematic). The local exponent a in f ~ I^a is 0.31 to 0.47, not the 0.5 to
 1: the gyrator devices run at short channel in moderate to strong inversion, so extra current
 buys less frequency at the top codes.
 

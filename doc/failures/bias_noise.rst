@@ -21,7 +21,7 @@ total                            -69.9 dBc/Hz          -73.4 dBc/Hz
 
 Most of the vn noise is flicker noise of the reference's nfets and the DAC's diode. The larger
 reference and DAC devices of the second pass bought 3.6 dB, so the stretch row (at most
--85 dBc/Hz) was missed by about 12 dB and the plan's -91 dBc/Hz for the bias term by about 18 dB.
+-85 dBc/Hz) was missed by about 12 dB and the -91 dBc/Hz budget for the bias term (Design plan, Phase noise) by about 18 dB.
 
 Attempts
 --------
@@ -73,7 +73,7 @@ Code   Carrier  vn noise   df/dvn    Tank     Bias      Total
 
 vn noise is in nV/rtHz, df/dvn in MHz/V and the parts in dBc/Hz. The vctrl part is -117.5 to
 -119.8 dBc/Hz. Run: ``signoff sim signoff/plavix.toml noise --corner tt --at code=0,4,7,15``,
-extracted core. The stretch row (at most -85 dBc/Hz) is missed by 6 dB and the plan's -91 dBc/Hz
+extracted core. The stretch row (at most -85 dBc/Hz) is missed by 6 dB and the bias term's budget of -91 dBc/Hz
 for the bias term by 12 dB.
 
 What is left is the DAC's vn diode and the output copy, both of which every consumer follows

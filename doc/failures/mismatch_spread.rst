@@ -1,7 +1,7 @@
 Mismatch spread of the common bias
 ==================================
 
-The first cut spread f at code 0, ff_cold by 5.4% (one sigma), far above the plan's 2%, and most
+The first cut spread f at code 0, ff_cold by 5.4% (one sigma), far above the 2% budget (Design plan, Mismatch), and most
 samples sat above nominal. Every consumer (both active inductors and the tail) copies one vn from
 one small reference and one small DAC, so their errors move the whole oscillator together.
 
@@ -44,7 +44,7 @@ The three columns are the three attempts on this budget: the first cut, the seco
 reference, 2 um DAC pfets, longer nfet mirror) and the final design (elementary 1/1 um DAC
 pfets, four-unit vn diode, 4 against 16 ratio pair).
 
-The spread is still above the plan's 2% at code 0 and 1.5% at code 15 (3.0% and 1.2% over 20
+The spread is still above the budgets of 2% at code 0 and 1.5% at code 15 (3.0% and 1.2% over 20
 samples). The rows hold: f_bottom_mismatch and f_top_mismatch are met on the extracted core with
 about 1% to spare. The next levers are more area in the reference's ratio pair and in the
 DAC's elements. Both need more reference current to keep the start-up inside the 60 ns that the

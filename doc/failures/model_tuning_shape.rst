@@ -1,7 +1,7 @@
 Model tuning shape between the band edges
 =========================================
 
-The first fit used the architecture's points only: codes 0, 5, 10 and 15 at vctrl = 0, vdd/2
+The first fit used the planned points only: codes 0, 5, 10 and 15 at vctrl = 0, vdd/2
 and vdd, and code 7 at vdd plus and minus 0.09 V. Three vctrl points a code cannot fix the width
 of the varactor's tanh. The least-squares fit ran off to a width of several volts with the
 midpoint outside the supply, so the tuning curve came out nearly straight. It still met the

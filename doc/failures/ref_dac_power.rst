@@ -1,7 +1,7 @@
 Reference and DAC power
 =======================
 
-The architecture's power split gives the reference and band DAC 0.5 mW at code 15, tt. At
+The first release's power split (Design plan, Power) gives the reference and band DAC 0.5 mW at code 15, tt. At
 code 15 the DAC drives 50 elementary pfets of 7.4 uA into the vn diode, and that current is
 fixed by the consumers: the diode holds four consumer units against 54 in the core, so the DAC
 carries 1/13.5 of the core's bias current. The rest is the reference's two branches, the DAC's
@@ -62,7 +62,7 @@ Committed                        928 uW     50.4, 55.4 ns 554.3 MHz  1214.0 MHz 
    current of one unit at every corner (0.45 to 0.49 of a unit from 6 uA to 110 uA in a diode
    sweep, where a single unit of twice the length moved from 0.63 to 1.01 and was dropped). The
    bands hold within 0.5%, but the weaker diode slows the last approach of vn about four times,
-   and the DAC takes 73.5 ns at ss_hot against the split's 60 ns. 386 uW, missed on settling.
+   and the DAC takes 73.5 ns at ss_hot against the 60 ns of the start-up split (Design plan, Start-up). 386 uW, missed on settling.
 3. The reference's output copy went from two devices to one, with four pfets in the DAC's input
    diode instead of eight. The bands do not move, but the DAC output into the vn diode (370 uA
    at code 15) dominates, so it saves only 53 uW, and both mismatch terms rise. 875 uW, missed.

@@ -107,7 +107,7 @@ attempt met the bar. The reasons come after the list.
    9.03 um. It gave 61.9, 58.6, 41.5 and 61.6 uA, with the reference settled in 39.8 ns and the
    DAC in 51.7 ns (both at their worst corner). Missed on ss_cold, but every other figure is as
    good as before or better. The ratio of 16 (8 against 128) gave 42.3 uA at ss_cold with 61.8 uA
-   at ff_cold, but the DAC then took 62.1 ns at ss_cold, code 0, against the split's 60 ns. It was
+   at ff_cold, but the DAC then took 62.1 ns at ss_cold, code 0, against the 60 ns of the start-up split (Design plan, Start-up). It was
    not taken. A longer nfet mirror (24/3 um) reached 42.2 uA with the reference settling in
    64 ns at ss_hot, and other ratios and pfet sizes gave 41.0 uA to 41.6 uA.
 3. Attempt 2 with a ratio of 16 and the second loop of attempt 1. It gave 58.9, 54.0, 43.5 and
@@ -148,14 +148,14 @@ What is left
 ------------
 
 - 47 uA at ss_cold is not reached, so the top at ss_cold has 0.6% of f in its worst sample and the
-  nominal is 1233.7 MHz against the aim of 1235 MHz and the plan's 1260 MHz. Less R1 moves
+  nominal is 1233.7 MHz against the budgets of 1235 MHz and 1260 MHz (Design plan, Frequency plan). Less R1 moves
   margin from the bottom to the top, at about 3.9 MHz of top and 2.5 MHz of bottom per 1% of
   current (from 9.03 um to 8.75 um: 1228.6 MHz to 1239.8 MHz nominal at the top, and 581.2 MHz to
   589.6 MHz in the worst bottom sample).
 - A larger varactor ratio would move only the top. At vctrl = vdd the varactor is at its
   smallest, and code 0 at vctrl = 0 sees its largest capacitance. f goes as C^-1/2, so each 1%
   less total tank capacitance at vctrl = vdd raises the top by about 0.5% (6 MHz at ss_cold).
-  The plan's 1260 MHz at ss_cold would need about 4.3% less, with vctrl = 0 unchanged.
+  The 1260 MHz budget at ss_cold would need about 4.3% less, with vctrl = 0 unchanged.
   It is an estimate, not simulated: the core and its layout are not changed in this work.
 - The spread left is R1's own corner (plus or minus 14%), which no blend of 1/R currents can
   cancel. Only a resistor with a tighter corner or a trim of R1 would remove it.
