@@ -343,13 +343,27 @@ proc half {side} {
     set mac [at core_ma $x_ma]
     HW m2 $t_vdd [expr {[lindex $m2c 0] - 0.3}] [expr {[lindex $mac end] + 0.3}] 0.8
     set x_tank_up [expr {[lindex $m4c end] + 0.45}]
-    HW m2 $t_t [expr {$x_tank_spine - 0.3}] [expr {$x_tank_up + 0.19}] 0.5
-    VA V2 [expr {$x_tank_spine + 0.39}] [expr {$t_t + 0.3}] 3 5
     HW m2 $t_lo [expr {[lindex $m4c 1] - 0.2}] [expr {[lindex $m4c end-1] + 0.2}] 0.3
     HW m2 $t_lo [expr {[lindex $mac 0] - 0.1}] [expr {[lindex $mac 1] + 0.4}] 0.8
-    alternate $m2c $t_t $t_vdd 0 3 2
-    alternate $m4c $t_lo $t_t 1 1 3
-    alternate $mac $t_lo $t_vdd 0 1 2
+    alternate $m2c $t_t $t_vdd 0 3 3
+    alternate $m4c $t_lo $t_t 1 3 3
+    alternate $mac $t_lo $t_vdd 0 3 2
+
+    # Carry the tank on metal 3 from the pair's spine to the top of M4
+    # Each tank column lands on the strap through its own via2 cuts and there is no metal 2
+    # between columns, so every cut carries only its own column's current and the strap at
+    # most 1.5 mA. One-finger end columns of M4 take one cut.
+    HW m3 $t_t [expr {$x_tank_spine - 0.225}] [expr {$x_tank_up + 0.25}] 0.45
+    foreach x [lrange $m2c 1 end-1] i [lsearch -all [lrange $m2c 1 end-1] *] {
+        if {$i % 2 == 0} {
+            VA V2 $x $t_t 1 2
+        }
+    }
+    foreach x $m4c i [lsearch -all $m4c *] {
+        if {$i % 2 == 0} {
+            VA V2 $x $t_t 1 [expr {$i == 0 || $i == [llength $m4c] - 1 ? 1 : 2}]
+        }
+    }
 
     # Tracks of the n row: drains above, sources below
     set n_off [expr {([lindex $coly(core_mx) 0] + [lindex $coly(core_mx) 1]) / 2.0}]
@@ -360,8 +374,8 @@ proc half {side} {
     HW m2 $n_d [expr {$x_rf - 0.3}] [expr {[lindex $mxc end-1] + 0.2}] 0.3
     HW m2 $n_d [expr {[lindex $mbc 0] - 0.3}] [expr {[lindex $mbc 2] + 0.45}] 0.7
     HW m2 $n_s [expr {[lindex $mxc 0] - 0.3}] [expr {[lindex $mbc end] + 0.3}] 0.7
-    alternate $mxc $n_d $n_s 1 1 2
-    alternate $mbc $n_s $n_d 0 2 1
+    alternate $mxc $n_d $n_s 1 2 2
+    alternate $mbc $n_s $n_d 0 2 2
 
     # Feedback resistor and active resistor between x and g
     set mr_y [expr {$y_nmos - 0.155}]
@@ -396,15 +410,30 @@ proc half {side} {
     VW m3 $x_mr [expr {([lindex $bus_vres 0] + [lindex $bus_vres 1]) / 2.0}] [expr {$mr_g + 0.45}]
 
     # x from the n row to the drains of M4
+    # The row of cuts at the top reaches the third drain column of M4, so the track beyond
+    # it carries one column's current.
     set x_xv [expr {([lindex $m4c 1] + [lindex $m4c 3]) / 2.0}]
-    VA V2 $x_xv $n_d 4 1
-    VA V2 $x_xv $t_lo 4 1
-    VW m3 $x_xv $n_d $t_lo
+    VA V2 $x_xv $n_d 7 1
+    VA V2 $x_xv $t_lo 7 1
+    VW m3 $x_xv $n_d $t_lo 0.45
+
+    # Widen the x track of MX towards the link, 0.18 um for each drain column it gathers
+    set x_pad [expr {$x_xv - 1.39}]
+    set drains {}
+    foreach x $mxc i [lsearch -all $mxc *] {
+        if {$i % 2 && $x < $x_pad} {
+            lappend drains $x
+        }
+    }
+    foreach x1 $drains x2 [concat [lrange $drains 1 end] $x_pad] n [lsearch -all $drains *] {
+        set width [expr {max(0.3, 0.18 * ($n + 1))}]
+        R m2 $x1 [expr {$n_d - 0.15}] $x2 [expr {$n_d - 0.15 + $width}]
+    }
 
     # vb: MA drain, MB drain, gates of M4 and MA
     set x_vb [expr {[lindex $mac 1] - 0.45}]
-    V2 $x_vb $t_lo
-    V2 $x_vb $n_d
+    VA V2 $x_vb $t_lo 1 2
+    VA V2 $x_vb $n_d 1 2
     VW m3 $x_vb $n_d $t_lo
     set c_vb [expr {$y_pmos - $half_h(m2) - 1.4}]
     lassign $strap_bot(core_m4) a b ys
@@ -463,7 +492,6 @@ proc half {side} {
     # Tank up to the top plate of the coupling capacitor
     # The tank climbs to metal 4 beside M4, so it passes over MA far above its metal 1.
     set x_cm_in [expr {$x_cm - 24.43}]
-    V2 $x_tank_up $t_t
     V3 $x_tank_up $t_t
     R m3 [expr {$x_tank_up - 0.25}] [expr {$t_t - 0.25}] [expr {$x_tank_up + 0.25}] [expr {$t_t + 0.25}]
     HW m4 $t_t [expr {$x_tank_up - 0.21}] [expr {$x_cm_in + 1.5}] 0.6
@@ -648,9 +676,9 @@ proc pair_side {side} {
         # Take the drain to its spine above and below the tail track
         foreach dy {-1.2 1.2} {
             set y [expr {$y0 + $dy}]
-            V1 $drain $y
+            VA V1 $drain $y 1 3
             HW m2 $y [expr {$drain - 0.18}] $spine($part) 0.4
-            V2 $spine($part) $y
+            VA V2 $spine($part) $y 1 2
         }
 
         # Take the gates to the other spine, from vias beyond the pads
@@ -677,14 +705,17 @@ proc pair_side {side} {
     }
 
     # Run the spines, and the links to the far side
-    foreach x [list $x_tank_spine $x_cross_spine] {
-        VW m3 $x [expr {$y_link(bottom) - 0.21}] [expr {$y_link(top) + 0.21}]
+    # The tank spine takes 1.5 mA from the tank and the cross spine half of that. Either link
+    # is sized for the whole 0.75 mA of the far row, because the two share it by resistance.
+    foreach x [list $x_tank_spine $x_cross_spine] width {0.45 0.4} {
+        VW m3 $x [expr {$y_link(bottom) - 0.21}] [expr {$y_link(top) + 0.21}] $width
     }
     foreach row {top bottom} layer [expr {$side > 0 ? {m2 m4} : {m4 m2}}] {
         set y $y_link($row)
-        HW $layer $y [expr {-$x_cross_spine - 0.21}] [expr {$x_tank_spine + 0.21}] 0.3
+        set width [expr {$layer eq "m2" ? 0.55 : 0.3}]
+        HW $layer $y [expr {-$x_cross_spine - 0.21}] [expr {$x_tank_spine + 0.21}] $width
         foreach x [list [expr {-$x_cross_spine}] $x_tank_spine] {
-            if {$layer eq "m2"} {V2 $x $y} else {V3 $x $y}
+            VA [expr {$layer eq "m2" ? "V2" : "V3"}] $x $y 2 2
         }
     }
 
@@ -722,7 +753,7 @@ R via1 -[expr {$x_in - 0.2}] [expr {[lindex $rail_vdd 0] + 0.2}] [expr {$x_in - 
 
 # Feed vdd on metal 3 over the middle of the rail
 # The strap stops short of the coupling capacitors, whose bottom plates are the varactor gates.
-# The rail sits 2.3 um above the tank spines' ends and 2.4 um above the coupling capacitors,
+# The rail sits 2.1 um above the cuts at the tank spines' tops and 2.4 um above the coupling capacitors,
 # which keeps vdd off the tank and the varactor gates.
 set y_rail [expr {([lindex $rail_vdd 0] + [lindex $rail_vdd 1]) / 2.0}]
 R m3 -$x_bus [lindex $rail_vdd 0] $x_bus [lindex $rail_vdd 1]
@@ -759,8 +790,8 @@ proc pin {name layer x y} {
 }
 pin vdd m3 0 $y_rail
 pin vss m1 0 [expr {$y_bottom + 0.22}]
-pin tp m2 -6.0 $y_pmos
-pin tn m2 6.0 $y_pmos
+pin tp m3 -6.0 $y_pmos
+pin tn m3 6.0 $y_pmos
 pin vn m2 0 [expr {([lindex $bus_vn 0] + [lindex $bus_vn 1]) / 2.0}]
 pin vres m2 0 [expr {([lindex $bus_vres 0] + [lindex $bus_vres 1]) / 2.0}]
 pin vctrl m2 0 [expr {([lindex $bus_vctrl 0] + [lindex $bus_vctrl 1]) / 2.0}]
