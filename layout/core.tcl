@@ -479,7 +479,7 @@ proc half {side} {
 
     # Sources of the p row and the p rings up to the vdd rail
     # Risers sit on vdd columns, clear of the tank columns beside them
-    foreach i {4 10 14} {
+    foreach i {4 10 14 18} {
         VW m2 [lindex $m2c $i] $t_vdd [lindex $rail_vdd 0] 0.8
     }
     VW m2 [expr {$x_ma + 0.45}] $t_vdd [lindex $rail_vdd 0] 0.8
