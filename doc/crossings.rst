@@ -30,7 +30,7 @@ bench, and the whole macro by the startup bench at both ends of the range. Every
 copied from ``signoff/plavix.limits.toml``. The buffer swing, which the specification sets at
 the slow process and 1.62 V, is held at every crossing. The divider runs at 2.5 GHz, the input
 frequency of the sign-off row divider_rating. That is above 1.25 times the highest code-15 top of any
-crossing (1483.6 MHz at ss_hot_rlow).
+crossing (1479.9 MHz at ss_cold_rlow).
 
 Running
 -------
@@ -49,60 +49,58 @@ core in those three benches is extracted.
 Results
 -------
 
-Every figure below is from one run of ``signoff run crossings/crossings.toml`` (the run of
-``make crossings`` on eight cores) after the varactor gate bias was set to follow the process
-corner, with the extracted core in the band, buffer and startup benches and schematics
+Every figure below is from one run of ``make crossings`` after the weak-inversion reference,
+the varactor bias footers, the core's electromigration arrays and the 10 fF of tank wire per
+side, with the extracted core in the band, buffer and startup benches and schematics
 elsewhere. The run ended in SIGNOFF PASS: every case is met.
 
 ============== ======= ============== =============================== ================= =============== ======
 Block          Bench   Corner         Figure                          Limit             Value           Result
 ============== ======= ============== =============================== ================= =============== ======
-core           band    ff_hot_lv      f, code 15, vctrl = vdd         at least 1200 MHz 1438.5 MHz      met
-core           band    ss_cold_rlow   f, code 15, vctrl = vdd         at least 1200 MHz 1483.3 MHz      met
-core           band    ss_hot_rlow    f, code 15, vctrl = vdd         at least 1200 MHz 1483.6 MHz      met
-core           band    ff_cold_rhigh  f, code 15, vctrl = vdd         at least 1200 MHz 1448.9 MHz      met
-core           band    ff_hot_rhigh   f, code 15, vctrl = vdd         at least 1200 MHz 1206.3 MHz      met
-core           band    ff_hot_lv      f, code 0, vctrl = 0            at most 600 MHz   482.5 MHz       met
-core           band    ss_cold_rlow   f, code 0, vctrl = 0            at most 600 MHz   479.3 MHz       met
-core           band    ss_hot_rlow    f, code 0, vctrl = 0            at most 600 MHz   464.2 MHz       met
-core           band    ff_cold_rhigh  f, code 0, vctrl = 0            at most 600 MHz   424.9 MHz       met
-core           band    ff_hot_rhigh   f, code 0, vctrl = 0            at most 600 MHz   400.3 MHz       met
-reference, DAC bias    ff_hot_lv      reference settle, codes 0 / 15  at most 100 ns    33.9 / 33.8 ns  met
-reference, DAC bias    ss_cold_rlow   reference settle, codes 0 / 15  at most 100 ns    30.5 / 35.1 ns  met
-reference, DAC bias    ss_hot_rlow    reference settle, codes 0 / 15  at most 100 ns    41.4 / 41.4 ns  met
-reference, DAC bias    ff_cold_rhigh  reference settle, codes 0 / 15  at most 100 ns    27.7 / 27.8 ns  met
-reference, DAC bias    ff_hot_rhigh   reference settle, codes 0 / 15  at most 100 ns    16.6 / 16.6 ns  met
-buffer         buffer  ff_hot_lv      swing, code 15, vctrl = vdd     at least 300 mV   1429 mV         met
-buffer         buffer  ss_cold_rlow   swing, code 15, vctrl = vdd     at least 300 mV   1126 mV         met
-buffer         buffer  ss_hot_rlow    swing, code 15, vctrl = vdd     at least 300 mV   1345 mV         met
-buffer         buffer  ff_cold_rhigh  swing, code 15, vctrl = vdd     at least 300 mV   1869 mV         met
-buffer         buffer  ff_hot_rhigh   swing, code 15, vctrl = vdd     at least 300 mV   1753 mV         met
+core           band    ff_hot_lv      f, code 15, vctrl = vdd         at least 1200 MHz 1427.8 MHz      met
+core           band    ss_cold_rlow   f, code 15, vctrl = vdd         at least 1200 MHz 1479.9 MHz      met
+core           band    ss_hot_rlow    f, code 15, vctrl = vdd         at least 1200 MHz 1469.1 MHz      met
+core           band    ff_cold_rhigh  f, code 15, vctrl = vdd         at least 1200 MHz 1469.1 MHz      met
+core           band    ff_hot_rhigh   f, code 15, vctrl = vdd         at least 1200 MHz 1212.1 MHz      met
+core           band    ff_hot_lv      f, code 0, vctrl = 0            at most 600 MHz   482.0 MHz       met
+core           band    ss_cold_rlow   f, code 0, vctrl = 0            at most 600 MHz   481.4 MHz       met
+core           band    ss_hot_rlow    f, code 0, vctrl = 0            at most 600 MHz   461.1 MHz       met
+core           band    ff_cold_rhigh  f, code 0, vctrl = 0            at most 600 MHz   441.2 MHz       met
+core           band    ff_hot_rhigh   f, code 0, vctrl = 0            at most 600 MHz   410.6 MHz       met
+reference, DAC bias    ff_hot_lv      reference settle, codes 0 / 15  at most 100 ns    30.1 / 30.2 ns  met
+reference, DAC bias    ss_cold_rlow   reference settle, codes 0 / 15  at most 100 ns    32.9 / 34.4 ns  met
+reference, DAC bias    ss_hot_rlow    reference settle, codes 0 / 15  at most 100 ns    34.4 / 34.8 ns  met
+reference, DAC bias    ff_cold_rhigh  reference settle, codes 0 / 15  at most 100 ns    15.0 / 15.0 ns  met
+reference, DAC bias    ff_hot_rhigh   reference settle, codes 0 / 15  at most 100 ns    21.9 / 21.7 ns  met
+buffer         buffer  ff_hot_lv      swing, code 15, vctrl = vdd     at least 300 mV   1430 mV         met
+buffer         buffer  ss_cold_rlow   swing, code 15, vctrl = vdd     at least 300 mV   1114 mV         met
+buffer         buffer  ss_hot_rlow    swing, code 15, vctrl = vdd     at least 300 mV   1348 mV         met
+buffer         buffer  ff_cold_rhigh  swing, code 15, vctrl = vdd     at least 300 mV   1871 mV         met
+buffer         buffer  ff_hot_rhigh   swing, code 15, vctrl = vdd     at least 300 mV   1757 mV         met
 buffer         loop    ff_hot_lv      phase margin                    at least 45 deg   97.3 deg        met
 buffer         loop    ss_cold_rlow   phase margin                    at least 45 deg   67.1 deg        met
 buffer         loop    ss_hot_rlow    phase margin                    at least 45 deg   80.3 deg        met
 buffer         loop    ff_cold_rhigh  phase margin                    at least 45 deg   100.3 deg       met
 buffer         loop    ff_hot_rhigh   phase margin                    at least 45 deg   100.4 deg       met
 divider        divider every crossing ratio at 2.5 GHz                7.98 to 8.02      8.000           met
-whole macro    startup ff_hot_lv      start-up, code 0, vctrl = 0     at most 200 ns    58.4 ns         met
-whole macro    startup ss_cold_rlow   start-up, code 0, vctrl = 0     at most 200 ns    47.7 ns         met
-whole macro    startup ss_hot_rlow    start-up, code 0, vctrl = 0     at most 200 ns    52.8 ns         met
-whole macro    startup ff_cold_rhigh  start-up, code 0, vctrl = 0     at most 200 ns    37.7 ns         met
-whole macro    startup ff_hot_rhigh   start-up, code 0, vctrl = 0     at most 200 ns    53.8 ns         met
-whole macro    startup ff_hot_lv      start-up, code 15, vctrl = vdd  at most 200 ns    30.5 ns         met
-whole macro    startup ss_cold_rlow   start-up, code 15, vctrl = vdd  at most 200 ns    37.4 ns         met
-whole macro    startup ss_hot_rlow    start-up, code 15, vctrl = vdd  at most 200 ns    38.4 ns         met
-whole macro    startup ff_cold_rhigh  start-up, code 15, vctrl = vdd  at most 200 ns    23.9 ns         met
-whole macro    startup ff_hot_rhigh   start-up, code 15, vctrl = vdd  at most 200 ns    25.9 ns         met
+whole macro    startup ff_hot_lv      start-up, code 0, vctrl = 0     at most 200 ns    53.8 ns         met
+whole macro    startup ss_cold_rlow   start-up, code 0, vctrl = 0     at most 200 ns    46.5 ns         met
+whole macro    startup ss_hot_rlow    start-up, code 0, vctrl = 0     at most 200 ns    48.3 ns         met
+whole macro    startup ff_cold_rhigh  start-up, code 0, vctrl = 0     at most 200 ns    44.7 ns         met
+whole macro    startup ff_hot_rhigh   start-up, code 0, vctrl = 0     at most 200 ns    50.7 ns         met
+whole macro    startup ff_hot_lv      start-up, code 15, vctrl = vdd  at most 200 ns    28.6 ns         met
+whole macro    startup ss_cold_rlow   start-up, code 15, vctrl = vdd  at most 200 ns    36.7 ns         met
+whole macro    startup ss_hot_rlow    start-up, code 15, vctrl = vdd  at most 200 ns    35.3 ns         met
+whole macro    startup ff_cold_rhigh  start-up, code 15, vctrl = vdd  at most 200 ns    30.3 ns         met
+whole macro    startup ff_hot_rhigh   start-up, code 15, vctrl = vdd  at most 200 ns    27.5 ns         met
 ============== ======= ============== =============================== ================= =============== ======
 
 An earlier run, before the reference was re-centred, missed code 15 at ff_hot_rhigh with
-1070.8 MHz: the constant-gm reference gave 37.6 uA there, against 54.0 uA at ff_hot_lv, and the
-high res_high_po and MIM corners lowered the tank further. The ratio pair now runs nearer weak
-inversion, which makes its current follow the resistor corner less, and the case reaches
-1206.3 MHz, with 0.5% to spare. It is the thinnest case of the run. It was slow at code 0 too
-(99.2 ns of start-up, growth 7.4e7 /s); it now starts in 53.8 ns. The startup bench's envelope
-growth at code 0 is 1.86e8 /s to 5.1e8 /s over the crossings, above the 1e8 /s that the project
-holds at ss_cold.
+1070.8 MHz, because the constant-gm reference was starved by the high res_high_po there. The
+re-centred reference reached 1206.3 MHz without the tank wire and 1196.4 MHz with it, a miss.
+The weak-inversion reference follows the resistor corner about once instead of 1.46 times
+(design note 'Top of the range at slow and cold'), and the case now reaches 1212.1 MHz, still the
+thinnest case of the run.
 
 What was not run
 ----------------

@@ -97,11 +97,13 @@ active_inductor  M2 (pfet, 200/0.15) returns current to the terminal t, M4 (pfet
 cross_pair       nfet_01v8_lvt pair (20/0.15) with a 24-unit nfet tail on vn.
 varactor         4.4 pF MIM from the tank to ten cap_var_lvt cells (20/0.5) with the
                  well on vctrl and the gate biased near vdd/2 + 0.2 V by a divider
-                 on a diode-connected lvt nfet, which follows the process corner.
-reference        Constant-gm reference with res_high_po, start-up and enable. Its ratio
-                 pair is 4 against 16 pfets of 8/1 um and its nfet mirror 16/2 um. It
-                 sinks 59.2 uA from the DAC at tt, 38.4 uA at ss_cold and 60.0 uA at
-                 ff_cold (bias bench, schematic).
+                 on a diode-connected lvt nfet, which follows the process corner. An
+                 nfet footer on en opens the divider while disabled.
+reference        Beta-multiplier reference with res_high_po, start-up and enable. Its
+                 ratio pair is 8 against 64 pfets of 4/0.5 um, deep in weak inversion, so
+                 the current follows R1 about once, and its nfet mirror is 16/2 um. It
+                 sinks 62.9 uA from the DAC at tt, 59.5 uA at ss_hot, 42.0 uA at ss_cold
+                 and 62.5 uA at ff_cold (bias bench, schematic).
 band_dac         Elementary pfets of 1/1 um: a diode of 8, a base of 5 and binary units
                  of 3, 6, 12 and 24, so x = 3/5, into a diode of four consumer units on
                  vn, with a fast-charge path for the mirror gates.
@@ -176,23 +178,27 @@ bias noise records the attempts.
 Supply current with en low
 --------------------------
 
-With en low the reference, band DAC, tail, buffers and divider are off and div is low, but the
-varactors' gate-bias dividers in the core stay on. The current is taken 2.1 us after en falls
-on the running macro, averaged over 0.5 us (powerdown bench, ``benches/datasheet.toml``,
-code 15, vctrl = vdd/2, extracted core).
+With en low every static path is off: the reference, band DAC, tail, buffers, the divider's
+squaring drivers and the varactors' gate-bias dividers, and div is held low. What remains is
+leakage. The current is taken 2.1 us after en falls on the running macro, averaged over its
+last 0.5 us (powerdown bench, ``signoff sim benches/datasheet.toml powerdown --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot``, code 15, vctrl = vdd/2, extracted core). ff_hot is fast,
+1.98 V and 85 C with the resistors low, where leakage is largest.
 
-========= ============ ======================================
-Corner    Current (uA) Change from the 0.5 us before (nA)
-========= ============ ======================================
-tt        141.66       -35
-ss_hot    98.77        -65
-ss_cold   101.26       -11
-ff_cold   198.92       -10
-========= ============ ======================================
+========= ============ =========================
+Corner    Current (nA) div while en is low (mV)
+========= ============ =========================
+tt        7.6          0.002
+ss_hot    13.6         0.003
+ss_cold   4.5          0.0004
+ff_cold   4.5          0.0001
+ff_hot    473          0.06
+========= ============ =========================
 
-The core's bias dividers draw all but a few nanoamperes of it. The divider, buffers, reference
-and band DAC together draw less than 10 nA at every corner. You should switch vdd off where the
-macro must draw no current while disabled. The design note 'Supply current with en low' gives
+The tank nodes still settle 2 us after the fall, so the figures move by about 2 nA from one
+0.5 us span to the next. While en is low the varactor gates rest at vdd, and at the next enable
+they fall to their bias in about 30 ns, which kicks the tank's common mode and gives the start-up
+a larger seed than the 1 mV of the benches. The design note 'Supply current with en low' gives
 the cause, the fix and the share of each block.
 
 Model
@@ -233,7 +239,7 @@ Phase noise estimate against offset at codes 0, 7 and 15, tt (noise bench, extra
 
 .. image:: core_layout.png
 
-The drawn core, 10646 um2 (``make layout-plot``).
+The drawn core, 11007 um2 (``make layout-plot``).
 
 Frequency plan
 --------------

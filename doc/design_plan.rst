@@ -28,20 +28,20 @@ each end, so the second release takes its margin from the reference's corner spr
      - Run
    * - Reference current at ss_cold and ff_cold
      - at least 47 uA and at most 62 uA
-     - @REF_CURRENTS@
+     - 42.0 uA at ss_cold and 62.5 uA at ff_cold (62.9 uA at tt, 59.5 uA at ss_hot), missed after three recorded attempts
      - bias bench, schematic
    * - f(15, vdd) at ss_cold, nominal
      - at least 1235 MHz
-     - @TOP_SS_COLD@
+     - 1229.4 MHz, missed
      - sign-off run, band bench, extracted core
    * - f(15, vdd) at ss_cold and ss_hot, nominal, three sigma of the mismatch budget above
        1200 MHz (first release)
      - at least 1260 MHz
-     - @TOP_NOMINAL_BOTH@
+     - 1229.4 MHz at ss_cold and 1241.7 MHz at ss_hot, missed
      - sign-off run, band bench, extracted core
    * - f(0, 0) at ff_cold, 20 mismatch samples
      - at most 591 MHz (1.5% below the limit)
-     - @BOTTOM_MISMATCH@
+     - worst sample 588.2 MHz
      - sign-off run, band bench, extracted core
    * - Reach f(15, vdd) / f(0, 0) at tt
      - at least 3.25 (3.5 at the first cut's corner spread)
@@ -49,7 +49,7 @@ each end, so the second release takes its margin from the reference's corner spr
      - ``make plan`` of the first release, extracted core
    * - Band 0 to 1 overlap at the worst corner
      - at least 30%
-     - @OVERLAP@
+     - 21.2% at ss_hot, missed (the specification's 20% is met)
      - sign-off run, pair bench, extracted core
    * - f(vdd/2) between the band edges
      - 25% to 75% of the band at every corner
@@ -100,12 +100,12 @@ The 200 ns from enable are split between the bias and the growth of the oscillat
      - Run
    * - Reference and band DAC settled after en
      - at most 60 ns (40 ns reference, 20 ns DAC and mirrors)
-     - @DAC_SETTLE@
+     - 51.5 ns worst (ss_cold, code 0), reference 40.0 ns (ss_hot)
      - bias bench, schematic
    * - Growth rate at code 0, vctrl = 0, ss_cold (project rows startup_growth and
        startup_growth_mismatch)
      - at least 1e8 /s, that is G of at least 1 + 2 Q (1e8) / w
-     - @GROWTH@
+     - 4.6e8 /s nominal; 8 of the 20 samples give no figure (pending)
      - sign-off run, startup bench, extracted core
 
 Tank and headroom
@@ -145,7 +145,7 @@ Output and divider
      - Run
    * - Buffer rating
      - 1.5 GHz into 100 fF, the divider's driver and 15 fF of wire
-     - @BUFFER@
+     - 1363.5 mV at ss_cold, code 15, vctrl = vdd
      - sign-off run, buffer bench at code 15, vctrl = vdd, extracted core
    * - Divider rating (project row divider_rating)
      - 1.25 times each corner's top, 2.5 GHz
@@ -173,19 +173,19 @@ Power
      - whole bench, extracted core
    * - Reference and band DAC (first release)
      - 0.5 mW
-     - @REF_POWER@
+     - 0.98 mW
      - bias bench at tt, code 15, schematic
    * - Reference, band DAC and bias filter (second release)
      - 1 mW
-     - @REF_POWER@ without the filter, which is not built
+     - 0.98 mW without the filter, which is not built
      - bias bench at tt, code 15, schematic
    * - Total
      - 15 mW, against the specification's 20 mW
-     - @POWER@
+     - 11.7 mW
      - sign-off run, whole bench, extracted core
    * - Supply current with en low, tt (project row idle_current)
      - at most 1 uA, aim 100 nA
-     - @IDLE@
+     - 7.6 nA
      - sign-off run, powerdown bench, extracted core
 
 Phase noise
@@ -205,7 +205,7 @@ through its own frequency sensitivity (ngspice has no periodic noise analysis). 
      - Run
    * - Bias term on vn, first release
      - at most -91 dBc/Hz
-     - @BIAS_NOISE@
+     - -81.2 dBc/Hz, missed
      - sign-off run, noise bench, extracted core
    * - Upstream bias through the quiet-bias filter
      - at most -99 dBc/Hz
@@ -237,11 +237,11 @@ Layout
      - Run
    * - Electromigration on every DC path of the core
      - at most half the kit's limit at code 15, ff, 1.98 V, 85 C, res low
-     - @EM@
+     - every path counted, li1 not assessed (pending)
      - design note 'Electromigration in the core'
    * - Core area (row area of the core's configuration)
      - at most 20000 um2
-     - @AREA@
+     - 11007 um2
      - core sign-off run, drawn layout
 
 Verification
@@ -257,15 +257,15 @@ Verification
      - Run
    * - CI on a fresh clone, 8 cores
      - under 30 minutes
-     - @CI_TIME@
+     - 34.0 minutes for the macro configuration alone, with the crossing run on two more cores beside it (200 CPU-minutes); the closing CI run gives its own time
      - closing CI run
    * - Longest single process
      - under 10 minutes
-     - @LONGEST@
+     - 6.2 minutes (one corner of the model bench, four processes)
      - closing CI run
    * - Fault phase of the macro's sign-off
      - about 2 minutes
-     - @FAULTS@
+     - 86 s
      - closing CI run
 
 Band search
@@ -281,9 +281,36 @@ Band search
      - Run
    * - Counter clock at the top of every corner's range
      - 312.5 MHz with a 5% derate at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95
-     - @SLACK@
+     - setup 0.513 ns, hold 0.179 ns
      - flow bench, routed layout
    * - Settling after each code change, window
      - 16 cycles of clk, 512-cycle window (0.056% a count at 900 MHz)
      - as built
      - logic bench
+
+The CPU time of each bench in the timed sign-off run of ``signoff/plavix.toml`` is below. Each
+run's time is taken from its folder (from its deck to its last file), so it is wall time of a
+one-thread process on a loaded machine and reads high against an idle one. The model bench runs
+four ngspice processes a corner, so its CPU time is about four times its wall time.
+
+============ ====== ============== ======================================================
+Bench        Runs   Minutes        Added by the second release
+============ ====== ============== ======================================================
+startup      28     71.7
+pair         28     31.2
+band         68     23.4           20 samples at ss_cold for f_top_cold_mismatch, about 7
+model        4      24.3 (wall)    points split over four processes, 6.2 minutes longest
+whole        7      18.0
+common_mode  4      10.4
+flow         1      5.8
+noise        1      4.2
+powerdown    1      0.8            row idle_current
+buffer       2      0.7
+logic        1      0.5
+divider      4      0.4
+bias         4      0.3
+loop         4      0.0
+============ ====== ============== ======================================================
+
+The planted DAC fault reruns only the model bench at tt for the row model_agreement_tt, so the
+fault phase takes 86 s in place of 9.1 minutes.

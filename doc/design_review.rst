@@ -248,7 +248,7 @@ that must show them once it is.
        4/0.5 um, R1 at 8.9 um), so its current follows the resistor corner about once instead
        of 1.46 times (design note 'Top of the range at slow and cold').
      - Project row f_top_cold_mismatch (band bench, ss_cold, code 15, vctrl_frac 1,
-       20 samples): @F_TOP_COLD_MM@. f_bottom_mismatch holds at @F_BOTTOM_MM@.
+       20 samples): worst sample 1216.1 MHz, nominal 1229.4 MHz (sign-off run, extracted core). f_bottom_mismatch holds at 588.2 MHz in the worst sample at ff_cold.
    * - DR21
      - The core's tail sources, tail and pair via2 and tank spine used single cuts where 1.1 mA
        to 2.1 mA flows at code 15.
@@ -273,7 +273,7 @@ that must show them once it is.
      - en footers and parked gates in both divider drivers, the TSPC stages parked with div low,
        and an nfet footer under each varactor bias divider in the drawn core.
      - Project row idle_current (powerdown bench, 2.1 us after en falls on the running macro,
-       tt): @IDLE@. The other corners are in the datasheet.
+       tt): 7.6 nA. The other corners are in the datasheet.
    * - DR24
      - The licon.16 stand-in was the kit's KLayout deck, which has that rule commented out.
      - an open DRC item with no check behind it
@@ -315,7 +315,7 @@ that must show them once it is.
      - blocks f_bottom and f_bottom_mismatch
      - The lever is the process and resistor part at -40 C, checked on the bias bench first
        (at least 47 uA at ss_cold, at most 62 uA at ff_cold).
-     - Bias bench at every corner: @REF_CURRENTS@. The bar is missed after three recorded
+     - Bias bench at every corner: 42.0 uA at ss_cold and 62.5 uA at ff_cold (62.9 uA at tt, 59.5 uA at ss_hot), missed after three recorded attempts. The bar is missed after three recorded
        attempts, because R1's own corner spread (1.30 between the cold corners) is nearly the
        whole of 62/47 (design note 'Top of the range at slow and cold'), but the band rows that
        it guards are met.
@@ -335,4 +335,4 @@ that must show them once it is.
      - costs the CI aim
      - The DAC fault is aimed at the project row model_agreement_tt, and the model bench deals
        its 40 points out to four ngspice processes.
-     - The closing CI run: @CI_TIME@, fault phase @FAULTS@.
+     - The timed sign-off run: fault phase 86 s, longest process 6.2 minutes (Design plan, Verification). The closing CI run prints its wall time.

@@ -53,6 +53,13 @@ start-up split allows (58.6 ns at ss_hot now), and the reference and DAC already
 sign-off run after the varactor bias change draws other samples and gives 2.75% at code 0 and
 0.99% at code 15, with the worst samples at 581.3 MHz and 1210.1 MHz.
 
+The reference of the second release runs its ratio pair deep in weak inversion (8 against 64
+pfets of 4/0.5 um, design note 'Top of the range at slow and cold'), where a pair's offset
+moves the current less. The sigma of f falls to 1.35% at code 0, ff_cold and 0.87% at
+code 15, ss_hot over the 20 samples of f_bottom_mismatch and f_top_mismatch (sign-off run,
+extracted core), inside both budgets (Design plan, Mismatch). The split by block was not rerun
+on it.
+
 Runs: ``build/venv/bin/python benches/mismatch_split.py <sample folder> --seeds 8`` on a sample
 of ``signoff sim signoff/plavix.toml band --corner ff_cold --samples 2 --at code=0 --at
 vctrl_frac=0``, for each column.

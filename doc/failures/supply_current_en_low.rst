@@ -1,9 +1,9 @@
 Supply current with en low
 ==========================
 
-With en low the reference, band DAC, tail and buffers are off, and the divider opens its
-squaring drivers and parks div low. The varactors' gate-bias dividers in the core still sit
-on vdd with no switch, and they now set the whole current with en low.
+With en low the reference, band DAC, tail and buffers are off, the divider opens its squaring
+drivers and parks div low, and an nfet footer opens each varactor gate-bias divider in the
+core. What is left is leakage: 7.6 nA at tt and 0.47 uA at ff_hot (ff, 1.98 V, 85 C).
 
 Cause
 -----
@@ -33,9 +33,14 @@ floats, so one minimum switch on each stage output parks the counter. Nfets on t
 of the divider then rests at a rail instead of moving on leakage. The dummy driver on outn
 carries the same footers and switches, so tp and tn still see the same load.
 
-The core's share needs a switch in series with each varactor bias divider, which is a change
-to the drawn core and is not in the design yet. Until then the project row idle_current (at
-most 1 uA at tt) is missed and listed in ``signoff/pending``.
+Fix in the core
+---------------
+
+Each varactor's divider (R1, R2 and the diode-connected lvt nfet MD, about 71 uA from vdd)
+gets an nfet_01v8 footer of 4/0.15 um under MD, with its gate on en. Its drop of 8 mV moves
+the varactor gate bias by 2.4 mV to 4.3 mV over the corners (operating point of the schematic
+varactor). With en low the gates rest at vdd, which changes the start-up (design note
+'Start-up growth after the varactor bias footer').
 
 Bench
 -----
@@ -50,7 +55,22 @@ transient, because a failed operating point would silently become a transient on
 Figures
 -------
 
-Supply current 2.1 us after en falls, with the schematic divider, buffers, reference and
+With both fixes, the supply current 2.1 us after en falls is (``signoff sim
+benches/datasheet.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2``,
+extracted core with the footers, the other blocks as schematics):
+
+========= ========== ============
+Corner    idle_ua    div_max_mv
+========= ========== ============
+tt        0.0076     0.0017
+ss_hot    0.0136     0.0032
+ss_cold   0.0045     0.0004
+ff_cold   0.0045     0.0001
+ff_hot    0.473      0.062
+========= ========== ============
+
+The figures below are from the divider fix alone, before the core's footers, and show where
+the current went. Supply current 2.1 us after en falls, with the schematic divider, buffers, reference and
 band DAC and the extracted core (``signoff sim benches/datasheet.toml powerdown --corner
 tt,ss_hot,ss_cold,ff_cold -j 2``). The parts come from a copy of the top netlist that feeds
 each block through its own 0 V source, run on the same bench.

@@ -1,12 +1,12 @@
 Top of the range at slow and cold
 =================================
 
-Draft. With 10 fF of wire per side on tp and tn in the top netlist, code 15 at vctrl = vdd fell
+With 10 fF of wire per side on tp and tn in the top netlist, code 15 at vctrl = vdd fell
 to 1200.1 MHz nominal at ss_cold, and 11 of the 20 mismatch samples there were below the
 1200 MHz of f_top (worst 1172.8 MHz). Before the wire it was 1209.5 MHz with 7 samples below.
 The other end had room only just: code 0 at vctrl = 0 gave 552.1 MHz nominal at ff_cold and
-579.7 MHz in the worst of its 20 samples, against the 591 MHz that this work keeps as its own
-bar under the specification's 600 MHz. The wire also took the crossing corner ff_hot_rhigh below
+579.7 MHz in the worst of its 20 samples, against the 591 MHz budget under the specification's 600 MHz
+(Design plan, Frequency plan). The wire also took the crossing corner ff_hot_rhigh below
 the limit: 1196.4 MHz at code 15, vctrl = vdd, where the crossing run had 1206.3 MHz without it.
 
 Cause
@@ -143,6 +143,13 @@ ss_hot --at band=0`` and the phase noise from ``signoff sim signoff/plavix.toml 
 tt --at code=4``. All of these ran with the extracted core and the wire. The "before" figures are
 the reference of d9b7e6b, run the same way. The figures without the wire (1209.5 MHz, 1206.3 MHz,
 23.0%) are from the sign-off and crossing runs in the README and ``doc/crossings.rst``.
+
+In the sign-off run
+-------------------
+
+The core's electromigration arrays (design note 'Electromigration in the core') and the varactor
+bias footers came after the runs above. The netlist gained devices, and the 20 samples of the
+sign-off run are not the same draws as those above. In the sign-off run, code 15 at vctrl = vdd gives 1229.4 MHz nominal at ss_cold and 1216.1 MHz in its worst sample (project row f_top_cold_mismatch), 1241.7 MHz nominal and 1229.3 MHz in the worst sample at ss_hot, and code 0 at vctrl = 0 gives 559.6 MHz nominal and 588.2 MHz in the worst sample at ff_cold (band bench, extracted core). The band 0 to 1 overlap is 21.2% at ss_hot, and the search reaches every target from 600 MHz to 1200 MHz at every corner (project row search_reach, model).
 
 What is left
 ------------

@@ -39,41 +39,42 @@ runs the search in Icarus.
 ## Results
 
 The figures are the worst over the sign-off corners (tt; ss at 1.62 V and -40 C or 85 C;
-ff at 1.98 V and -40 C) and over the 20 mismatch samples where a row has them, from the
-sign-off run of `make test` on `signoff/plavix.toml`. The model, search, logic and flow rows
-come from the CI run of commit 0a34e3a, whose transistor rows gave the same figures as
-below. "Extracted" means the core comes from
-its capacitance-only extraction, with the reference, band DAC, buffers and divider as
-schematics.
+ff at 1.98 V and -40 C) and over the 20 mismatch samples where a row has them, from the timed
+sign-off run of `signoff/plavix.toml` and `signoff/core.toml` in the working tree of this
+release. "Extracted" means the core comes from its capacitance-only extraction, with the
+reference, band DAC, buffers and divider as schematics and 10 fF of wire on each tank node.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Divide ratio, codes 0, 7 and 15, vctrl = vdd/2, tt | 7.98 to 8.02 | 8.000 | tt | extracted |
 | Divide ratio, code 15, vctrl = vdd | 7.98 to 8.02 | 8.000 | every corner | extracted |
-| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 59.2 ns | ss_hot | extracted |
-| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 43.6 ns | ss_hot | extracted |
-| Start-up, code 0, 20 samples | at most 200 ns | 56.0 ns | ss_cold | extracted |
-| Start-up growth rate, code 0, vctrl = 0 (project row) | at least 1e8 /s | 4.0e8 /s nominal, 3.8e8 /s over 20 samples | ss_cold | extracted |
-| Code 15 at vctrl = vdd | at least 1200 MHz | 1209.5 MHz | ss_cold | extracted |
-| Code 0 at vctrl = 0 | at most 600 MHz | 553.6 MHz | ff_cold | extracted |
-| Code 15 at vctrl = vdd, 20 samples | at least 1200 MHz | 1210.1 MHz | ss_hot | extracted |
-| Code 0 at vctrl = 0, 20 samples | at most 600 MHz | 581.3 MHz | ff_cold | extracted |
-| Narrower band span, pairs 0-1 and 7-8 | at least 10% | 24.9% | ss_cold | extracted |
-| Overlap, pairs 0-1 and 7-8 | at least 20% | 23.0% | ss_hot, pair 0-1 | extracted |
-| Span and overlap, pair 7-8, 20 samples | 10% and 20% | 27.6% and 87.9% | tt | extracted |
-| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1387 mV | ss_cold | extracted |
-| Power, code 15, vctrl = vdd | at most 20 mW | 11.2 mW | tt | extracted |
-| Reference start-up from zero current | at most 100 ns | 43.4 ns | ss_hot | schematic |
+| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 54.1 ns | ss_hot | extracted |
+| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 44.7 ns | ss_cold | extracted |
+| Start-up, code 0, 20 samples | at most 200 ns | 52.0 ns | ss_cold | extracted |
+| Start-up growth rate, code 0, vctrl = 0 (project row) | at least 1e8 /s | 4.6e8 /s nominal; 8 of 20 samples give no figure, pending | ss_cold | extracted |
+| Code 15 at vctrl = vdd | at least 1200 MHz | 1229.4 MHz | ss_cold | extracted |
+| Code 0 at vctrl = 0 | at most 600 MHz | 559.6 MHz | ff_cold | extracted |
+| Code 15 at vctrl = vdd, 20 samples | at least 1200 MHz | 1229.3 MHz | ss_hot | extracted |
+| Code 15 at vctrl = vdd, 20 samples (project row) | at least 1200 MHz | 1216.1 MHz | ss_cold | extracted |
+| Code 0 at vctrl = 0, 20 samples | at most 600 MHz | 588.2 MHz | ff_cold | extracted |
+| Narrower band span, pairs 0-1 and 7-8 | at least 10% | 24.6% | ss_hot | extracted |
+| Overlap, pairs 0-1 and 7-8 | at least 20% | 21.2% | ss_hot, pair 0-1 | extracted |
+| Span and overlap, pair 7-8, 20 samples | 10% and 20% | 27.4% and 87.4% | tt | extracted |
+| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1363.5 mV | ss_cold | extracted |
+| Power, code 15, vctrl = vdd | at most 20 mW | 11.7 mW | tt | extracted |
+| Supply current 2 us after en falls (project row) | at most 1 uA | 7.6 nA | tt | extracted |
+| Reference start-up from zero current | at most 100 ns | 39.9 ns | ss_hot | schematic |
 | Buffer loop phase margin | at least 45 deg | 74.0 deg | ss_cold | schematic |
 | Divider at 2.5 GHz (project row) | 7.98 to 8.02 | 8.000 | every corner | schematic |
-| Tank common mode off the even harmonics, code 15 (project row) | at most -40 dB | -47.8 dB | ss_cold | extracted |
-| Phase noise at 1 MHz, code 4, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | -78.9 dBc/Hz, missed | tt | extracted |
-| Core area (`signoff/core.toml`) | at most 20000 um2 | 10646 um2 | layout | drawn |
-| Model against transistors, 22 held-out points | at most 3% | 2.59% | ss_cold, code 7 at 3 vdd/4 | model, fitted to extracted runs |
-| Model band span, all 16 bands | at least 10% | 24.2% | ss_hot | model |
-| Model overlap, all 15 pairs | at least 20% | 28.4% | ss_cold | model |
-| 900 MHz from the nearer edge of the chosen band | at least 5% | 36.3% | ss_hot | model with the search in Icarus |
-| Search targets 600 to 1200 MHz outside or within 5% of their band (project row) | 0 | 1, missed | ss_cold, 1200 MHz | model with the search in Icarus |
+| Tank common mode off the even harmonics, code 15 (project row) | at most -40 dB | -48.9 dB | ss_cold | extracted |
+| Phase noise at 1 MHz, code 4, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | -81.1 dBc/Hz, missed | tt | extracted |
+| Core area (`signoff/core.toml`) | at most 20000 um2 | 11007 um2 | layout | drawn |
+| Model against transistors, 22 held-out points | at most 3% | 2.18% | ss_cold | model, fitted to extracted runs |
+| Model against transistors at tt (project row, the DAC fault's row) | at most 3% | 1.53% | tt | model, fitted to extracted runs |
+| Model band span, all 16 bands | at least 10% | 23.7% | ss_hot | model |
+| Model overlap, all 15 pairs | at least 20% | 26.7% | ss_hot | model |
+| 900 MHz from the nearer edge of the chosen band | at least 5% | 40.3% | ss_hot | model with the search in Icarus |
+| Search targets 600 to 1200 MHz outside or within 5% of their band (project row) | 0 | 0 | every corner | model with the search in Icarus |
 | Logic testbench failures | 0 | 0 | Icarus | RTL and model |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | Unknown divided-clock flops after reset (project row) | 0 | 0 | Icarus | RTL |
@@ -81,14 +82,16 @@ schematics.
 | Hold slack, 5% derate | at least 0 ns | 0.179 ns | ff_n40C_1v95 | routed layout |
 | Detailed-route and antenna violations | 0 | 0 and 0 | | routed layout |
 
-The phase-noise estimate is set by the bias: at code 4 the tank and pair give -100.6 dBc/Hz and
-the bias on vn -78.9 dBc/Hz, so the stretch row is missed (design note on bias noise). The
-sign-off table prints "on the schematic" for the
-macro rows because four of the macro's blocks are schematics; the run's notes show the core
-extracted. What is still missed, and why, is in `signoff/pending`, which `make test` prints.
-The frequency plan over the corners is in `doc/frequency_plan.rst`, the crossing corners in
-`doc/crossings.rst`, the ports and operating conditions in `doc/datasheet.rst`, the design
-review in `doc/design_review.rst` and the design notes in `doc/failures/`.
+The phase-noise estimate is set by the bias: at code 4 the tank and pair give -100.9 dBc/Hz and
+the bias on vn -81.2 dBc/Hz, so the stretch row is missed (design note on bias noise). The
+quiet-bias hold mode that would filter the bias once the band is chosen is not built yet. The
+sign-off table prints "on the schematic" for the macro rows because four of the macro's blocks
+are schematics; the run's notes show the core extracted. What is still missed, and why, is in
+`signoff/pending`, which `make test` prints. The budgets behind the design are in
+`doc/design_plan.rst`, the frequency plan of the first release in `doc/frequency_plan.rst`, the
+crossing corners in `doc/crossings.rst`, the ports and operating conditions in
+`doc/datasheet.rst`, the design review in `doc/design_review.rst` and the design notes in
+`doc/failures/`.
 
 ## Tools
 
@@ -98,7 +101,7 @@ Python 3 with NumPy and pytest, GNU make, and the sign-off command `signoff`. `s
 judges the design against the specification's rows at every corner. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed
 is listed in `signoff/pending`. Magic draws the core and, through `signoff`, checks and
-extracts it; netgen matches it to the schematic. KLayout draws the layout picture, and
+extracts it; netgen matches it to the schematic. KLayout runs the tap contact check (`layout/tap_licon.drc`) that stands in for Magic's licon.16 on the varactor gates and draws the layout picture, and
 matplotlib (installed into the venv by the plot targets) draws the datasheet's curves.
 
 ## Use
@@ -107,7 +110,7 @@ On a fresh machine, two commands do everything, set-up included:
 
 ```
 make typical   # whole circuit at tt: frequency, divide ratio and power at codes 0, 7 and 15
-make test      # measure tests, then the sign-off runs of signoff/plavix.toml and signoff/core.toml
+make test      # measure tests, the tap contact check, then the sign-off runs of signoff/plavix.toml and signoff/core.toml
 ```
 
 Python packages go into a virtual environment under `build/venv`, because a fresh Debian
@@ -127,6 +130,7 @@ These targets are not part of CI:
 | `make datasheet-runs` | tuning curves, start-up, phase noise by code, power and the current with en low |
 | `make datasheet-plots` | the datasheet's curves from those runs (matplotlib) |
 | `make datasheet-tables` | the datasheet's figure and model tables from the last `make test` |
+| `make em-currents` | bias and whole benches at ff, 1.98 V, 85 C, res low, for the electromigration table |
 
 `benches/mismatch_split.py` reruns one mismatch sample with the mismatch drawn in one block at a
 time, which is how the mismatch design note was made.
