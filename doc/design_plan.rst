@@ -257,7 +257,7 @@ Verification
      - Run
    * - CI on a fresh clone, 8 cores
      - under 30 minutes
-     - 34.0 minutes for the macro configuration alone, with the crossing run on two more cores beside it (200 CPU-minutes); the closing CI run gives its own time
+     - 25.9 minutes (1553 s) in the closing CI run on a fresh clone, 23.4 minutes of it the macro configuration's spec phase
      - closing CI run
    * - Longest single process
      - under 10 minutes
@@ -265,7 +265,7 @@ Verification
      - closing CI run
    * - Fault phase of the macro's sign-off
      - about 2 minutes
-     - 86 s
+     - 93 s in the closing CI run
      - closing CI run
 
 Band search

@@ -335,4 +335,4 @@ that must show them once it is.
      - costs the CI aim
      - The DAC fault is aimed at the project row model_agreement_tt, and the model bench deals
        its 40 points out to four ngspice processes.
-     - The timed sign-off run: fault phase 86 s, longest process 6.2 minutes (Design plan, Verification). The closing CI run prints its wall time.
+     - The timed sign-off run: fault phase 86 s, longest process 6.2 minutes (Design plan, Verification). The closing CI run on a fresh clone took 1553 s (25.9 minutes), its fault phase 93 s.
