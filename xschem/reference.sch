@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 420 -330 0 1 {name=l5 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l6 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l7 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {64 copies set a ratio of 8 at four times the W/L of the 4:16 pair; deeper in weak inversion the current follows R once, not twice} 460 -320 0 0 0.2 0.2 {}
+T {64 copies set a ratio of 8 deep in weak inversion, so the current follows R1 about once} 460 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 -450 0 0 {name=R1 W=1 L=8.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -480 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -420 0 1 {name=l10 sig_type=std_logic lab=rs}
