@@ -8,8 +8,6 @@
 vsupply vdd 0 {vdd}
 
 * Enable, rising at en_ns unless en_start holds it high, falling at en_off_ns
-* A bench that turns en off sets en_off_ns after including this file, because the last .param wins.
-.param en_off_ns=1e9
 venable en_source 0 pulse({en_start*vdd} {vdd} {en_ns*1n} 100p 100p {(en_off_ns-en_ns)*1n} 2)
 renable en_source en 1k
 

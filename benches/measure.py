@@ -247,6 +247,15 @@ def integrate(values, time):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2.0)
 
 
+def supply_mean(time, supply, stop, span_ns):
+    """Mean current drawn from the supply over the span that ends at stop, in A."""
+    start = stop - span_ns * 1e-9
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 samples between {start:.3e} and {stop:.3e} s")
+    return -integrate(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def say(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}")
 
@@ -278,10 +287,8 @@ def measure_whole(folder):
     say("f_mhz", f / 1e6)
     span = RATIO_SPAN_NS
     say("div_ratio", division_ratio(time, out, column(waves, "v(div)"), vdd, span))
-    start = time[-1] - span * 1e-9
-    inside = time >= start
-    supply = column(waves, "i(vsupply)")
-    say("power_mw", -integrate(supply[inside], time[inside]) / (time[-1] - start) * vdd * 1e3)
+    inside = time >= time[-1] - span * 1e-9
+    say("power_mw", supply_mean(time, column(waves, "i(vsupply)"), time[-1], span) * vdd * 1e3)
     common = (column(waves, "v(xdut.tp)") + column(waves, "v(xdut.tn)")) / 2.0
     say("cm_swing_mv", envelope(time, common, time[-1] - WINDOW_NS * 1e-9, time[-1]) * 1e3)
 
@@ -351,13 +358,6 @@ def falling_edges(time, signal, level):
     return crossings(time, -signal, -level)
 
 
-def idle_current(time, supply, stop, span_ns):
-    """Mean current drawn from the supply over the span that ends at stop, in A."""
-    start = stop - span_ns * 1e-9
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than 2 samples between {start:.3e} and {stop:.3e} s")
-    return -integrate(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def measure_powerdown(folder):
@@ -389,8 +389,9 @@ def measure_powerdown(folder):
 
     # Average the supply over the closing span, and the span before it for the drift
     stop = time[-1]
-    idle = idle_current(time, column(waves, "i(vsupply)"), stop, IDLE_WINDOW_NS)
-    earlier = idle_current(time, column(waves, "i(vsupply)"), stop - IDLE_WINDOW_NS * 1e-9, IDLE_WINDOW_NS)
+    supply = column(waves, "i(vsupply)")
+    idle = supply_mean(time, supply, stop, IDLE_WINDOW_NS)
+    earlier = supply_mean(time, supply, stop - IDLE_WINDOW_NS * 1e-9, IDLE_WINDOW_NS)
     closing = time >= stop - IDLE_WINDOW_NS * 1e-9
     say("idle_ua", idle * 1e6)
     say("idle_drift_na", (idle - earlier) * 1e9)

@@ -1,9 +1,8 @@
 Plavix supply current after en falls
 .include ../spice/plavix.spice
 .param vdd=1.8 code=15 vctrl_frac=0.5
-.param en_start=0 en_ns=2
+.param en_start=0 en_ns=2 en_off_ns=300
 .include drive.inc
-.param en_off_ns=300
 
 * Seed the tank with 1 mV differential while en is low
 .ic v(xdut.tp)={vdd-0.0005}

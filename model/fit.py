@@ -66,7 +66,7 @@ def deck(header, netlist, runs, indices):
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'spice', 'plavix.spice')}",
         ".param code=0 vctrl_frac=0.5",
-        ".param en_start=1 en_ns=0",
+        ".param en_start=1 en_ns=0 en_off_ns=1e9",
         f".include {os.path.join(ROOT, 'benches', 'drive.inc')}",
         "",
         "* Kick the tank from a large differential step",
