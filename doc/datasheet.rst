@@ -75,8 +75,11 @@ f x 512 / (8 x f_clk) (2 f in MHz at 32 MHz) and pulse start. You must hold vctr
 until done rises, because the search matches the band at that voltage. The search waits 16
 reference cycles after each code change, counts div for 512 cycles, sets the code bits from
 the top down and clears a bit when the count exceeds the target, then measures the final code
-and the code above it and keeps the one whose count is nearer. A search takes 3192 reference
-cycles (about 100 us at 32 MHz). One count is 0.056% of 900 MHz.
+and the code above it and keeps the one whose count is nearer. done rises 16 reference cycles
+after that last decision, whether or not it changed the code, so the code has stood for 16
+cycles when done rises and stays put while done is high. You can therefore drive the macro's
+hold from done. A search takes 3208 reference cycles (about 100 us at 32 MHz). One count is
+0.056% of 900 MHz.
 
 If div stops, a window ends 16 cycles after it closes with a count of 0, so done still rises,
 with range_error set. A target outside the band plan gives code 0 or 15 with range_error set.
@@ -212,7 +215,10 @@ Model
   m = m0 + m1 I(code).
 
 div starts 60 ns after en rises, stays low while en is low, and reads code, vctrl and vdd at
-every edge. The model bench fits the parameters by least squares at each corner from 18
+every edge. The model also takes hold. While hold is high and en has been high for 1 us, the
+band current follows the code through a first-order lag of Rf Cf (parameter FILTER_TAU_S,
+3.8 us by default), applied to I itself at every evaluation. Otherwise it follows the code at
+once. The logic testbench ties hold to done. The model bench fits the parameters by least squares at each corner from 18
 transistor runs of the macro and compares it with 22 runs that the fit did not use (benches,
 model). The parameters of the last sign-off run:
 

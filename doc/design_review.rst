@@ -307,8 +307,9 @@ that must show them once it is.
      - costs lock time and a 50 MHz kick
      - 16 cycles of settling after the last code write before done, and a lag of Rf Cf on the
        band current in the model while hold is high.
-     - Not built. To be shown by the logic bench asserting a steady code for 16 cycles before
-       done and while done is high, and a case changing code with hold high.
+     - Logic bench (Icarus, RTL and model): code steady for 16 cycles before every done and
+       while done is high, and code steps on the model with hold high and low. The bias filter
+       itself is not built.
    * - DR29
      - Writing the top's lever as a smaller droop of the reference at ss_cold also changes its
        temperature slope, which lifts ff_cold by the same factor and breaks f_bottom.

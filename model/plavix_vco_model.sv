@@ -17,9 +17,14 @@ module plavix_vco_model #(
   parameter real VS = 0.5,
 
   // Enable to the first divided edge: reference, DAC and tank growth
-  parameter real START_NS = 60.0
+  parameter real START_NS = 60.0,
+
+  // Bias filter: Rf Cf, and the time with en high before hold takes effect
+  parameter real FILTER_TAU_S = 3.8e-6,
+  parameter real HOLD_QUALIFY_NS = 1000.0
 ) (
   input  logic       en,
+  input  logic       hold,
   input  logic [3:0] code,
   input  real        vctrl,
   input  real        vdd,
@@ -30,31 +35,48 @@ module plavix_vco_model #(
   real enabled_at;
 
   // Relative bias current of the active inductors and the tail
-  function automatic real current(input logic [3:0] band);
+  function automatic real current(input real band);
     return 1.0 + X * band;
   endfunction
 
   // Varactor share of the tank, which grows with the inductor bias
-  function automatic real depth(input logic [3:0] band);
+  function automatic real depth(input real band);
     return M0 + M1 * current(band);
   endfunction
 
   // Tank capacitance relative to the fixed part
-  function automatic real capacitance(input logic [3:0] band, input real v);
+  function automatic real capacitance(input real band, input real v);
     return 1.0 + depth(band) * $tanh((V0 - v) / VS);
   endfunction
 
   // Band centre at vctrl = vdd/2
-  function automatic real centre_mhz(input logic [3:0] band, input real supply);
+  function automatic real centre_mhz(input real band, input real supply);
     real log_current;
     log_current = $ln(current(band));
     return F0_MHZ * $exp(A1 * log_current + A2 * log_current * log_current)
            * (1.0 + KV * (supply - VDD_NOMINAL));
   endfunction
 
-  function automatic real frequency_mhz(input logic [3:0] band, input real v, input real supply);
+  function automatic real frequency_mhz(input real band, input real v, input real supply);
     return centre_mhz(band, supply) * $sqrt(capacitance(band, supply / 2.0) / capacitance(band, v));
   endfunction
+
+  // Band current through the bias filter
+  // The filter acts on vq, but the model has no gate law, so the lag is taken on I itself,
+  // kept as a fractional band because I = 1 + X band. Each evaluation applies the exact
+  // first-order step for a code held since the one before, so the step length does not matter.
+  real band_now;
+  real updated_at = 0.0;
+
+  task automatic follow_bias;
+    real step_s;
+    step_s = ($realtime - updated_at) * 1.0e-9;
+    if (hold && en && $realtime >= enabled_at + HOLD_QUALIFY_NS)
+      band_now = code + (band_now - code) * $exp(-step_s / FILTER_TAU_S);
+    else
+      band_now = code;
+    updated_at = $realtime;
+  endtask
 
   // Divide by 8: div toggles every four VCO periods
   // The inputs are read once a half period, so a code step takes effect at the next div edge.
@@ -68,12 +90,13 @@ module plavix_vco_model #(
       div = 1'b0;
       #(enabled_at + START_NS - $realtime);
     end else begin
-      f_mhz = frequency_mhz(code, vctrl, vdd);
+      follow_bias;
+      f_mhz = frequency_mhz(band_now, vctrl, vdd);
       if (f_mhz > 1.0) begin
         #(4.0e3 / f_mhz);
         if (en) div = ~div;
       end else begin
-        @(code, vctrl, vdd, en);
+        @(code, vctrl, vdd, en, hold);
       end
     end
   end

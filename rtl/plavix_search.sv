@@ -16,7 +16,7 @@ module plavix_search #(
   output logic        range_error
 );
 
-  typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, FREEZE, DECIDE} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, FREEZE, DECIDE, HANDOVER} state_t;
   typedef enum logic [1:0] {BINARY, FINAL, ABOVE} pass_t;
 
   state_t state;
@@ -26,6 +26,7 @@ module plavix_search #(
   logic window;
   logic seen;
   logic timed_out;
+  logic out_of_range;
   logic start_last;
   logic [12:0] goal;
   logic [12:0] measured;
@@ -95,6 +96,7 @@ module plavix_search #(
       window <= 1'b0;
       seen <= 1'b0;
       timed_out <= 1'b0;
+      out_of_range <= 1'b0;
       // A start held through reset must fall before it counts
       start_last <= 1'b1;
       goal <= '0;
@@ -176,10 +178,8 @@ module plavix_search #(
             FINAL: begin
               final_count <= measured;
               if (code == 4'd15) begin
-                state <= IDLE;
-                busy <= 1'b0;
-                done <= 1'b1;
-                range_error <= timed_out || measured < goal;
+                state <= HANDOVER;
+                out_of_range <= timed_out || measured < goal;
               end else begin
                 pass <= ABOVE;
                 code <= code + 4'd1;
@@ -189,12 +189,23 @@ module plavix_search #(
             // Keep whichever of the two is nearer the target
             default: begin
               if (distance(measured, goal) >= distance(final_count, goal)) code <= code - 4'd1;
-              state <= IDLE;
-              busy <= 1'b0;
-              done <= 1'b1;
-              range_error <= timed_out || (code == 4'd1 && final_count > goal);
+              state <= HANDOVER;
+              out_of_range <= timed_out || (code == 4'd1 && final_count > goal);
             end
           endcase
+        end
+
+        // Hold the chosen code before done hands it over
+        // Every search waits here, also when its last decision kept the code, so that done
+        // follows the last code write by SETTLE_CYCLES and every search takes the same time.
+        HANDOVER: begin
+          timer <= timer + 10'd1;
+          if (timer == SETTLE_CYCLES - 1) begin
+            state <= IDLE;
+            busy <= 1'b0;
+            done <= 1'b1;
+            range_error <= out_of_range;
+          end
         end
 
         default: state <= IDLE;

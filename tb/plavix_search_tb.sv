@@ -5,6 +5,7 @@ module plavix_search_tb;
 
   parameter real VDD = 1.8;
   parameter int LIMIT_CYCLES = 4000;
+  parameter real FILTER_TAU_S = 3.8e-6;
 
   localparam real CLK_PERIOD_NS = 31.25;
   localparam real WINDOW_NS = 512 * CLK_PERIOD_NS;
@@ -25,7 +26,19 @@ module plavix_search_tb;
   real vdd = VDD;
   real vctrl = VDD / 2.0;
 
-  plavix_vco_model vco (.en(en), .code(code), .vctrl(vctrl), .vdd(vdd), .div(div_vco));
+  // The bench can take code and hold of the model from the search
+  logic manual = 1'b0;
+  logic manual_hold = 1'b0;
+  logic [3:0] manual_code = '0;
+  logic hold;
+  logic [3:0] vco_code;
+
+  assign hold = manual ? manual_hold : done;
+  assign vco_code = manual ? manual_code : code;
+
+  plavix_vco_model #(.FILTER_TAU_S(FILTER_TAU_S)) vco (
+    .en(en), .hold(hold), .code(vco_code), .vctrl(vctrl), .vdd(vdd), .div(div_vco)
+  );
 
   // A stopped VCO holds div at div_level
   assign div = div_running ? div_vco : div_level;
@@ -41,6 +54,7 @@ module plavix_search_tb;
   int failures = 0;
   int started_at = 0;
   int reference_cycles;
+  string search_name = "reset";
 
   always @(posedge clk) clocks++;
 
@@ -118,6 +132,30 @@ module plavix_search_tb;
     $display("FAIL %s: %s", name, reason);
   endtask
 
+  // Check that code stands for 16 cycles before done and while done is high
+  localparam int HANDOVER_CYCLES = 16;
+  int steady_cycles = 0;
+  int settle_checks = 0;
+  int held_checks = 0;
+  logic [3:0] code_last;
+  logic done_last = 1'b0;
+
+  always @(negedge clk) begin
+    if (code === code_last) steady_cycles++;
+    else steady_cycles = 0;
+    if (done === 1'b1 && done_last !== 1'b1) begin
+      settle_checks++;
+      if (steady_cycles < HANDOVER_CYCLES)
+        fail(search_name, $sformatf("done rose %0d cycles after a code change, not %0d",
+                                    steady_cycles, HANDOVER_CYCLES));
+    end else if (done === 1'b1) begin
+      held_checks++;
+      if (steady_cycles == 0) fail(search_name, $sformatf("code changed to %0d while done was high", code));
+    end
+    code_last = code;
+    done_last = done;
+  end
+
   // Reset applied away from a clock edge, released on a falling edge
   task automatic apply_reset;
     #3 rst_n = 1'b0;
@@ -128,6 +166,7 @@ module plavix_search_tb;
 
   // Pulse start for one clock, from a falling edge
   task automatic start_search(input string name, input logic [12:0] goal);
+    search_name = name;
     target = goal;
     start = 1'b1;
     started_at = clocks;
@@ -195,6 +234,122 @@ module plavix_search_tb;
   function automatic logic [15:0] only(input int band);
     return 16'b1 << band;
   endfunction
+
+  // VCO frequency from div over whole periods, from the next rising edge
+  task automatic measure_mhz(input int periods, output real f_mhz);
+    realtime first;
+    @(posedge div_vco);
+    first = $realtime;
+    repeat (periods) @(posedge div_vco);
+    f_mhz = 8.0e3 * periods / ($realtime - first);
+  endtask
+
+  // Share of a code step that a frequency has made
+  function automatic real step_share(input real f_mhz, input int from, input int to);
+    real f_from, f_to;
+    f_from = vco.frequency_mhz(from, vctrl, vdd);
+    f_to = vco.frequency_mhz(to, vctrl, vdd);
+    return (f_mhz - f_from) / (f_to - f_from);
+  endfunction
+
+  // Code step on the model with hold high: first-order lag of Rf Cf on I
+  // f is not linear in I, so its share of the step after one Rf Cf lies a few points either
+  // side of 1 - 1/e (more at code 0). It must match the model's law at the lagged I closely.
+  localparam real LAG_TOLERANCE = 0.05;
+  localparam real LAW_TOLERANCE = 0.005;
+  localparam real FIRST_PERIOD_SHARE = 0.02;
+
+  // Share of the step that the law gives with I lagged for a number of time constants
+  function automatic real law_share(input int from, input int to, input real constants);
+    real band;
+    band = from + (to - from) * (1.0 - $exp(-constants));
+    return step_share(vco.frequency_mhz(band, vctrl, vdd), from, to);
+  endfunction
+
+  task automatic held_step(input string name, input int from, input int to);
+    real tau_ns, period_ns, stepped_at, f_mhz, first, one, five;
+    int previous_failures;
+    previous_failures = failures;
+    tau_ns = FILTER_TAU_S * 1.0e9;
+    period_ns = 8.0e3 / vco.frequency_mhz(to, vctrl, vdd);
+
+    // Settle on the first code, then put the filter in
+    manual = 1'b1;
+    manual_hold = 1'b0;
+    manual_code = from;
+    #200 manual_hold = 1'b1;
+    #200 @(posedge div_vco);
+
+    // Step the code and read f after one and five time constants
+    manual_code = to;
+    stepped_at = $realtime;
+    measure_mhz(1, f_mhz);
+    first = step_share(f_mhz, from, to);
+    #(stepped_at + tau_ns - 4.0 * period_ns - $realtime);
+    measure_mhz(8, f_mhz);
+    one = step_share(f_mhz, from, to);
+    #(stepped_at + 5.0 * tau_ns - 4.0 * period_ns - $realtime);
+    measure_mhz(8, f_mhz);
+    five = step_share(f_mhz, from, to);
+
+    if (first > FIRST_PERIOD_SHARE)
+      fail(name, $sformatf("%0.1f%% of the step in the first div period", 100.0 * first));
+    if (one < 1.0 - $exp(-1.0) - LAG_TOLERANCE || one > 1.0 - $exp(-1.0) + LAG_TOLERANCE)
+      fail(name, $sformatf("%0.1f%% of the step after one Rf Cf, not 63.2%% within 5 points", 100.0 * one));
+    if (magnitude(one - law_share(from, to, 1.0)) > LAW_TOLERANCE)
+      fail(name, $sformatf("%0.2f%% of the step after one Rf Cf, law %0.2f%%", 100.0 * one,
+                           100.0 * law_share(from, to, 1.0)));
+    if (magnitude(five - law_share(from, to, 5.0)) > LAW_TOLERANCE)
+      fail(name, $sformatf("%0.2f%% of the step after five Rf Cf, law %0.2f%%", 100.0 * five,
+                           100.0 * law_share(from, to, 5.0)));
+    if (failures == previous_failures)
+      $display({"PASS %s: %0.2f%% of the step in the first div period, ",
+                "%0.2f%% after one Rf Cf (law %0.2f%%), %0.2f%% after five (law %0.2f%%)"},
+               name, 100.0 * first, 100.0 * one, 100.0 * law_share(from, to, 1.0), 100.0 * five,
+               100.0 * law_share(from, to, 5.0));
+  endtask
+
+  // Code step on the model with hold low: the bypassed bias follows at once
+  task automatic bypassed_step(input string name, input int from, input int to);
+    real f_mhz, share;
+    manual = 1'b1;
+    manual_hold = 1'b0;
+    manual_code = from;
+    #200 @(posedge div_vco);
+    manual_code = to;
+    measure_mhz(1, f_mhz);
+    share = step_share(f_mhz, from, to);
+    if (share < 0.999 || share > 1.001)
+      fail(name, $sformatf("%0.2f%% of the step in the first div period", 100.0 * share));
+    else
+      $display("PASS %s: %0.2f%% of the step in the first div period", name, 100.0 * share);
+  endtask
+
+  // Enable with hold high: the filter stays out until en has been high for 1 us
+  task automatic enable_held(input string name, input int from, input int to);
+    real f_mhz, share, later;
+    int previous_failures;
+    previous_failures = failures;
+    manual = 1'b1;
+    manual_hold = 1'b1;
+    manual_code = from;
+    #200 en = 1'b0;
+    #100 manual_code = to;
+    #100 en = 1'b1;
+    measure_mhz(8, f_mhz);
+    share = step_share(f_mhz, from, to);
+    if (share < 0.999 || share > 1.001)
+      fail(name, $sformatf("first periods at %0.2f%% of the code set while en was low", 100.0 * share));
+    #1500 @(posedge div_vco);
+    manual_code = from;
+    measure_mhz(1, f_mhz);
+    later = step_share(f_mhz, to, from);
+    if (later > FIRST_PERIOD_SHARE)
+      fail(name, $sformatf("%0.1f%% of a step in the first div period 1.5 us after en", 100.0 * later));
+    if (failures == previous_failures)
+      $display("PASS %s: %0.2f%% of the code at start, %0.2f%% of a step 1.5 us after en", name,
+               100.0 * share, 100.0 * later);
+  endtask
 
   initial begin
     logic [12:0] goal;
@@ -332,6 +487,23 @@ module plavix_search_tb;
     start_search("back-to-back, second", goal);
     wait_done("back-to-back, second", cycles);
     judge("back-to-back, second", goal, cycles, nearest_codes(goal), range_flags(goal));
+
+    // Code steps on the model, with the search idle
+    held_step("hold high, code 7 to 8", 7, 8);
+    held_step("hold high, code 8 to 7", 8, 7);
+    held_step("hold high, code 0 to 1", 0, 1);
+    bypassed_step("hold low, code 7 to 8", 7, 8);
+    bypassed_step("hold low, code 8 to 7", 8, 7);
+    enable_held("hold high through enable", 7, 8);
+    manual = 1'b0;
+    repeat (4) @(negedge clk);
+    search_for("after the code steps", between(9, 0.3));
+
+    // Report the code checks
+    repeat (2) @(negedge clk);
+    $display("done rises checked for a steady code: %0d, cycles checked with done high: %0d",
+             settle_checks, held_checks);
+    if (settle_checks == 0 || held_checks == 0) fail("code checks", "no done seen");
 
     $display("failures = %0d", failures);
     $finish;

@@ -27,7 +27,7 @@ module search_sweep;
 
   plavix_vco_model #(
     .F0_MHZ(F0_MHZ), .A1(A1), .A2(A2), .KV(KV), .M0(M0), .M1(M1), .V0(V0), .VS(VS)
-  ) vco (.en(en), .code(code), .vctrl(vctrl), .vdd(vdd), .div(div));
+  ) vco (.en(en), .hold(done), .code(code), .vctrl(vctrl), .vdd(vdd), .div(div));
 
   plavix_search search (
     .clk(clk), .rst_n(rst_n), .start(start), .target(target), .div(div),

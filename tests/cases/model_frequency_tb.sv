@@ -23,7 +23,7 @@ module model_frequency_tb;
 
   plavix_vco_model #(
     .F0_MHZ(F0_MHZ), .A1(A1), .A2(A2), .KV(KV), .M0(M0), .M1(M1), .V0(V0), .VS(VS)
-  ) vco (.en(en), .code(code), .vctrl(vctrl), .vdd(vdd), .div(div));
+  ) vco (.en(en), .hold(1'b0), .code(code), .vctrl(vctrl), .vdd(vdd), .div(div));
 
   always @(posedge div) edges++;
 

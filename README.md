@@ -25,7 +25,7 @@ div for a band-search counter.
        |                                    clk (32 MHz), start, target[12:0]
        en                                   -> busy, done, range_error
 
- Model: [plavix_vco_model] takes en, code, vctrl and vdd and gives div, with its parameters
+ Model: [plavix_vco_model] takes en, hold, code, vctrl and vdd and gives div, with its parameters
  fitted at each corner from transistor runs of the macro.
 ```
 
