@@ -4,8 +4,8 @@ import os
 import sys
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs")
-HEADINGS = ("f0 (MHz)", "a1", "a2", "kv (1/V)", "m0", "m1", "v0 (V)", "vs (V)")
+NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs", "km", "kd", "m2")
+HEADINGS = ("f0 (MHz)", "a1", "a2", "kv (1/V)", "m0", "m1", "v0 (V)", "vs (V)", "km", "kd (1/V)", "m2")
 
 
 def read(path):

@@ -15,9 +15,11 @@ import measure  # noqa: E402
 
 X = 0.6
 VDD_NOMINAL = 1.8
-SUPPLY_STEP = 0.09
+# The specification's supply range and its middle
+SUPPLIES = (1.62, 1.8, 1.98)
 FIT_CODES = (0, 5, 10, 15)
 EDGE_CODES = (1, 7, 8, 14)
+SUPPLY_CODES = (3, 11)
 SEARCH_MHZ = 900.0
 REACH_MHZ = tuple(range(600, 1201, 25))
 EDGE_MARGIN = 0.05
@@ -26,8 +28,8 @@ RUN_NS = 40
 STEP_PS = 20
 VS_RANGE = (0.1, 1.0)
 # ngspice processes a corner, one thread each
-PROCESSES = 4
-NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs")
+PROCESSES = 5
+NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs", "km", "kd", "m2")
 
 
 class FitError(Exception):
@@ -44,18 +46,29 @@ def log(text):
 
 # Transistor points
 
+def other_supplies(vdd):
+    """The two supplies of the specification's range that differ from the corner's own."""
+    return [supply for supply in SUPPLIES if abs(supply - vdd) > 0.01][:2]
+
+
 def points(vdd):
     """Fit and held-out points as (set, code, vctrl_frac, supply)."""
     fit = [("fit", code, frac, vdd) for code in FIT_CODES for frac in (0.0, 0.5, 1.0)]
-    fit += [("fit", 7, 0.5, vdd - SUPPLY_STEP), ("fit", 7, 0.5, vdd + SUPPLY_STEP)]
 
     # Quarter points fix the width of the varactor's transition, which the ends and middle leave free
     fit += [("fit", code, frac, vdd) for code in (0, 15) for frac in (0.25, 0.75)]
 
+    # Band edges of the range and the middle code at the other supplies set the supply terms
+    for supply in other_supplies(vdd):
+        fit += [("fit", code, frac, supply) for code in (0, 15) for frac in (0.0, 1.0)]
+        fit += [("fit", 7, 0.5, supply)]
+
     mid = [("mid", code, 0.5, vdd) for code in range(16) if code not in FIT_CODES]
     edge = [("edge", code, frac, vdd) for code in EDGE_CODES for frac in (0.0, 1.0)]
     quarter = [("quarter", 7, frac, vdd) for frac in (0.25, 0.75)]
-    return fit + mid + edge + quarter
+    supply_set = [("supply", code, frac, supply) for supply in other_supplies(vdd)
+                  for code in SUPPLY_CODES for frac in (0.0, 0.5, 1.0)]
+    return fit + mid + edge + quarter + supply_set
 
 
 def deck(header, netlist, runs, indices):
@@ -153,9 +166,18 @@ def current(code):
     return 1.0 + X * np.asarray(code, dtype=float)
 
 
-def capacitance(params, code, v):
-    depth = params[4] + params[5] * current(code)
-    return 1.0 + depth * np.tanh((params[6] - v) / params[7])
+def depth(params, code, supply):
+    log_current = np.log(current(code))
+    share = params[4] + params[5] * log_current + params[10] * log_current ** 2
+    return share * (1.0 + params[9] * (np.asarray(supply) - VDD_NOMINAL))
+
+
+def midpoint(params, supply):
+    return params[6] + params[8] * (np.asarray(supply) - VDD_NOMINAL)
+
+
+def capacitance(params, code, v, supply):
+    return 1.0 + depth(params, code, supply) * np.tanh((midpoint(params, supply) - v) / params[7])
 
 
 def centre_mhz(params, code, supply):
@@ -167,7 +189,7 @@ def centre_mhz(params, code, supply):
 def frequency_mhz(params, code, frac, supply):
     supply = np.asarray(supply, dtype=float)
     vctrl = np.asarray(frac) * supply
-    ratio = capacitance(params, code, supply / 2.0) / capacitance(params, code, vctrl)
+    ratio = capacitance(params, code, supply / 2.0, supply) / capacitance(params, code, vctrl, supply)
     return centre_mhz(params, code, supply) * np.sqrt(ratio)
 
 
@@ -175,12 +197,15 @@ def valid(params, vdd):
     """Keep the tuning curve physical.
 
     Three vctrl points a code leave the tanh's midpoint and width free to run off into its
-    linear part, so the midpoint is held within the middle half of the supply and the width
+    linear part, so the midpoint is held within the middle half of each supply and the width
     below the tank's single-ended swing of about 1 V.
     """
-    depth = params[4] + params[5] * current(np.arange(16))
-    return (params[0] > 0 and 0.25 * vdd <= params[6] <= 0.75 * vdd and VS_RANGE[0] <= params[7] <= VS_RANGE[1]
-            and np.all(depth > 0) and np.all(depth < 0.95))
+    for supply in SUPPLIES:
+        shares = depth(params, np.arange(16), supply)
+        centre = midpoint(params, supply)
+        if not (0.25 * supply <= centre <= 0.75 * supply and np.all(shares > 0) and np.all(shares < 0.95)):
+            return False
+    return params[0] > 0 and VS_RANGE[0] <= params[7] <= VS_RANGE[1]
 
 
 # Least squares on ln f
@@ -232,7 +257,7 @@ def fit(runs, measured, vdd):
     best = None
     for v0 in (0.4 * vdd, 0.5 * vdd, 0.6 * vdd):
         for vs in (0.2, 0.5, 0.9):
-            start = [values[codes == 0].mean(), 0.5, 0.0, 0.1, 0.2, 0.02, v0, vs]
+            start = [values[codes == 0].mean(), 0.5, 0.0, 0.1, 0.2, 0.02, v0, vs, 0.5, 0.0, 0.0]
             params, cost = least_squares(codes, fracs, supplies, values, start, vdd)
             if best is None or cost < best[1]:
                 best = (params, cost)
@@ -323,7 +348,7 @@ def report(folder, vdd):
         handle.writelines(f"{name} {value:.9g}\n" for name, value in zip(NAMES, params))
 
     # Held-out comparison
-    errors = {"mid": [], "edge": [], "quarter": []}
+    errors = {"mid": [], "edge": [], "quarter": [], "supply": []}
     for (kind, code, frac, supply), value in zip(runs, measured):
         model = float(frequency_mhz(params, code, frac, supply))
         error = (model / value - 1.0) * 100.0
@@ -331,13 +356,14 @@ def report(folder, vdd):
             errors[kind].append(abs(error))
         if kind == "mid" and code in (2, 3, 4):
             say(f"residual_code{code}_pct", error)
-        log(f"{kind} code {code:2d} vctrl {frac:g} vdd: transistors {value:8.2f} MHz, "
+        log(f"{kind} code {code:2d} vctrl {frac:g} vdd, {supply:.2f} V: transistors {value:8.2f} MHz, "
             f"model {model:8.2f} MHz, {error:+.2f}%")
     say("fit_rms_pct", fit_rms)
     say("agree_mid_error_pct", max(errors["mid"]))
     say("agree_edge_error_pct", max(errors["edge"]))
     say("agree_quarter_error_pct", max(errors["quarter"]))
-    say("agree_error_pct", max(errors["mid"] + errors["edge"] + errors["quarter"]))
+    say("agree_supply_error_pct", max(errors["supply"]))
+    say("agree_error_pct", max(errors["mid"] + errors["edge"] + errors["quarter"] + errors["supply"]))
 
     # All bands
     spans, overlaps = span_overlap(params, vdd)

@@ -15,6 +15,9 @@ module plavix_vco_model #(
   parameter real M1 = 0.03,
   parameter real V0 = 0.9,
   parameter real VS = 0.5,
+  parameter real KM = 0.5,
+  parameter real KD = 0.0,
+  parameter real M2 = 0.0,
 
   // Enable to the first divided edge: reference, DAC and tank growth
   parameter real START_NS = 60.0
@@ -34,14 +37,21 @@ module plavix_vco_model #(
     return 1.0 + X * band;
   endfunction
 
-  // Varactor share of the tank, which grows with the inductor bias
-  function automatic real depth(input logic [3:0] band);
-    return M0 + M1 * current(band);
+  // Varactor share of the tank against the inductor bias and the supply
+  function automatic real depth(input logic [3:0] band, input real supply);
+    real log_current;
+    log_current = $ln(current(band));
+    return (M0 + M1 * log_current + M2 * log_current * log_current) * (1.0 + KD * (supply - VDD_NOMINAL));
+  endfunction
+
+  // Middle of the C-V step, which moves with the varactor's gate bias from vdd
+  function automatic real midpoint(input real supply);
+    return V0 + KM * (supply - VDD_NOMINAL);
   endfunction
 
   // Tank capacitance relative to the fixed part
-  function automatic real capacitance(input logic [3:0] band, input real v);
-    return 1.0 + depth(band) * $tanh((V0 - v) / VS);
+  function automatic real capacitance(input logic [3:0] band, input real v, input real supply);
+    return 1.0 + depth(band, supply) * $tanh((midpoint(supply) - v) / VS);
   endfunction
 
   // Band centre at vctrl = vdd/2
@@ -53,7 +63,7 @@ module plavix_vco_model #(
   endfunction
 
   function automatic real frequency_mhz(input logic [3:0] band, input real v, input real supply);
-    return centre_mhz(band, supply) * $sqrt(capacitance(band, supply / 2.0) / capacitance(band, v));
+    return centre_mhz(band, supply) * $sqrt(capacitance(band, supply / 2.0, supply) / capacitance(band, v, supply));
   endfunction
 
   // Divide by 8: div toggles every four VCO periods

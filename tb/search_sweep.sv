@@ -12,6 +12,9 @@ module search_sweep;
   parameter real M1 = 0.03;
   parameter real V0 = 0.9;
   parameter real VS = 0.5;
+  parameter real KM = 0.5;
+  parameter real KD = 0.0;
+  parameter real M2 = 0.0;
   parameter real VDD = 1.8;
   parameter int LIMIT_CYCLES = 4000;
 
@@ -26,7 +29,8 @@ module search_sweep;
   real vctrl = VDD / 2.0;
 
   plavix_vco_model #(
-    .F0_MHZ(F0_MHZ), .A1(A1), .A2(A2), .KV(KV), .M0(M0), .M1(M1), .V0(V0), .VS(VS)
+    .F0_MHZ(F0_MHZ), .A1(A1), .A2(A2), .KV(KV), .M0(M0), .M1(M1), .V0(V0), .VS(VS),
+    .KM(KM), .KD(KD), .M2(M2)
   ) vco (.en(en), .code(code), .vctrl(vctrl), .vdd(vdd), .div(div));
 
   plavix_search search (

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import fit  # noqa: E402
 
-KNOWN = np.array([480.0, 0.46, -0.035, 0.25, 0.35, 0.01, 0.85, 0.6])
+KNOWN = np.array([480.0, 0.46, -0.035, 0.25, 0.35, 0.01, 0.85, 0.6, 0.45, -0.3, -0.004])
 
 
 def synthetic(params, vdd):
@@ -38,14 +38,24 @@ def write_sine(path, frequency, amplitude, growth=0.0, stop_ns=40.0):
 def test_points_hold_the_fit_and_held_out_sets():
     runs = fit.points(1.8)
     kinds = [run[0] for run in runs]
-    assert kinds.count("fit") == 18
+    assert kinds.count("fit") == 26
     assert kinds.count("mid") == 12
     assert kinds.count("edge") == 8
     assert kinds.count("quarter") == 2
+    assert kinds.count("supply") == 12
     supplies = sorted({run[3] for run in runs if run[0] == "fit" and run[1] == 7})
-    assert supplies == pytest.approx([1.71, 1.89])
+    assert supplies == pytest.approx([1.62, 1.98])
     used = {run[1:] for run in runs if run[0] == "fit"}
     assert not used & {run[1:] for run in runs if run[0] != "fit"}
+
+
+def test_supply_points_span_the_range_at_every_corner():
+    for vdd in (1.62, 1.8, 1.98):
+        runs = fit.points(vdd)
+        assert {round(run[3], 2) for run in runs if run[0] == "fit"} == {1.62, 1.8, 1.98}
+        assert {round(run[3], 2) for run in runs if run[0] == "supply"} == {1.62, 1.8, 1.98} - {vdd}
+        edges = {(run[1], run[2]) for run in runs if run[0] == "fit" and abs(run[3] - vdd) > 0.01}
+        assert {(0, 0.0), (0, 1.0), (15, 0.0), (15, 1.0)} <= edges
 
 
 # Equations
@@ -78,6 +88,18 @@ def test_fit_recovers_known_parameters():
             assert fit.frequency_mhz(params, code, frac, 1.8) == pytest.approx(
                 fit.frequency_mhz(KNOWN, code, frac, 1.8), rel=1e-4)
     assert params[:4] == pytest.approx(KNOWN[:4], rel=1e-3, abs=1e-4)
+    for supply in (1.62, 1.98):
+        for code in (0, 15):
+            for frac in (0.0, 1.0):
+                assert fit.frequency_mhz(params, code, frac, supply) == pytest.approx(
+                    fit.frequency_mhz(KNOWN, code, frac, supply), rel=1e-4)
+
+
+def test_midpoint_and_depth_follow_the_supply():
+    assert fit.midpoint(KNOWN, 1.98) - fit.midpoint(KNOWN, 1.62) == pytest.approx(0.45 * 0.36)
+    assert fit.depth(KNOWN, 0, 1.9) == pytest.approx(0.35 * (1 - 0.3 * 0.1))
+    log_current = math.log(1 + 0.6 * 15)
+    assert fit.depth(KNOWN, 15, 1.8) == pytest.approx(0.35 + 0.01 * log_current - 0.004 * log_current ** 2)
 
 
 def test_fit_is_not_fooled_by_a_wrong_code_step():

@@ -11,6 +11,9 @@ module model_frequency_tb;
   parameter real M1 = 0.03;
   parameter real V0 = 0.9;
   parameter real VS = 0.5;
+  parameter real KM = 0.5;
+  parameter real KD = 0.0;
+  parameter real M2 = 0.0;
 
   logic en = 1'b0;
   logic [3:0] code = '0;
@@ -22,7 +25,8 @@ module model_frequency_tb;
   real fraction, supply;
 
   plavix_vco_model #(
-    .F0_MHZ(F0_MHZ), .A1(A1), .A2(A2), .KV(KV), .M0(M0), .M1(M1), .V0(V0), .VS(VS)
+    .F0_MHZ(F0_MHZ), .A1(A1), .A2(A2), .KV(KV), .M0(M0), .M1(M1), .V0(V0), .VS(VS),
+    .KM(KM), .KD(KD), .M2(M2)
   ) vco (.en(en), .code(code), .vctrl(vctrl), .vdd(vdd), .div(div));
 
   always @(posedge div) edges++;
