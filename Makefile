@@ -17,7 +17,7 @@ CONFIG := signoff/plavix.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 
 .PHONY: all setup netlists logic test unit signoff typical plan figures divider-sweep inductor em-currents clean \
-	datasheet-runs datasheet-plots datasheet-tables
+	datasheet-runs datasheet-plots datasheet-tables tone-check
 
 all: netlists layout core-netlist logic
 
@@ -155,6 +155,13 @@ datasheet-tables: setup
 em-currents: setup netlists layout core-netlist
 	signoff sim benches/datasheet.toml bias --corner ff_hot --samples 0 -j 1 --at code=15 --out build/em/bias
 	signoff sim benches/datasheet.toml whole --corner ff_hot --samples 0 -j 1 --at code=15 --at vctrl_frac=1 --out build/em/whole
+
+# FM sidebands of a tone on vq against the noise bench's slope, outside CI
+tone-check: setup netlists layout core-netlist
+	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --at code=4 --out build/tone/noise
+	signoff sim benches/datasheet.toml tone --corner tt --samples 0 -j 1 --out build/tone/tone
+	$(PYTHON) benches/tone.py build/tone/noise/spec/noise/tt/post.log df_dvq_mhz_per_v build/tone/tone/spec/tone/tt \
+	  | tee build/tone/result.txt
 
 # Divider over frequency at ss_cold
 divider-sweep: setup netlists

@@ -211,16 +211,22 @@ Model
 
 - I(code) = 1 + 0.6 code, the band DAC's current relative to its base,
 - f_centre = f0 exp(a1 ln I + a2 (ln I)^2) (1 + kv (vdd - 1.8 V)),
-- f = f_centre sqrt(C(vdd/2) / C(vctrl)), with C(v) = 1 + m tanh((v0 - v) / vs) and
-  m = m0 + m1 I(code).
+- f = f_centre sqrt(C(vdd/2) / C(vctrl)), with C(v) = 1 + m tanh((v_mid - v) / vs),
+- v_mid = v0 + km (vdd - 1.8 V), because the varactor's gate bias comes from vdd,
+- m = (m0 + m1 ln I + m2 (ln I)^2) (1 + kd (vdd - 1.8 V)).
 
 div starts 60 ns after en rises, stays low while en is low, and reads code, vctrl and vdd at
 every edge. The model also takes hold. While hold is high and en has been high for 1 us, the
 band current follows the code through a first-order lag of Rf Cf (parameter FILTER_TAU_S,
 3.8 us by default), applied to I itself at every evaluation. Otherwise it follows the code at
-once. The logic testbench ties hold to done. The model bench fits the parameters by least squares at each corner from 18
-transistor runs of the macro and compares it with 22 runs that the fit did not use (benches,
-model). The parameters of the last sign-off run:
+once. The logic testbench ties hold to done.
+
+The model bench fits the parameters by least squares at each corner from 26 transistor runs of
+the macro, among them codes 0 and 15 at vctrl = 0 and vdd at the two other supplies of the
+1.62 V to 1.98 V range, and compares it with 34 runs that the fit did not use: the middle of
+every other code, the band edges of codes 1, 7, 8 and 14, code 7 at vdd/4 and 3 vdd/4, and codes
+3 and 11 at vctrl = 0, vdd/2 and vdd at the other two supplies (benches, model). The
+parameters of the last sign-off run:
 
 .. include:: model_parameters.rst
 

@@ -288,7 +288,10 @@ that must show them once it is.
      - the model misses its 3% agreement over the supply range
      - Supply points at the band edges in the fit and in a held-out set, with the midpoint and
        depth following vdd.
-     - Not built. To be shown by the model bench printing the supply set apart at every corner.
+     - Model bench at every corner (extracted core), with the held-out supply set printed apart
+       as agree_supply_error_pct: 2.35% at tt, 1.79% at ss_hot, 2.88% at ss_cold and 1.40% at
+       ff_cold in the design runs of the design note 'Model error across the supply range',
+       and the sign-off run's figures in the datasheet's table of specification figures.
    * - DR26
      - CI took 39.3 minutes on 8 cores on a fresh clone.
      - costs the CI aim
