@@ -21,6 +21,9 @@ SLOPE_SPAN_NS = 20.0
 OP_MATCH_V = 2e-3
 IDLE_AFTER_NS = 2000.0
 IDLE_WINDOW_NS = 500.0
+BOLTZMANN = 1.380649e-23
+TUNING_LOW_HZ = 600e6
+TUNING_HIGH_HZ = 1200e6
 
 
 class MeasureError(Exception):
@@ -500,22 +503,23 @@ def read_point(path):
 
 
 def check_operating_point(folder):
-    """The noise runs' vn against its mean over the closing span of the carrier transient."""
+    """The noise runs' vq against its mean over the closing span of the carrier transient."""
     point = read_point(os.path.join(folder, "noise_op.txt"))
     waves = read_waves(os.path.join(folder, "noise_tran.txt"))
     time = column(waves, "time")
     inside = time >= time[-1] - SLOPE_SPAN_NS * 1e-9
-    settled = integrate(column(waves, "v(xdut.vn)")[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    dc = column(point, "v(xdut.vn)")
+    settled = integrate(column(waves, "v(xdut.vq)")[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    dc = column(point, "v(xdut.vq)")
     say("op_tank_v", (column(point, "v(xdut.tp)") + column(point, "v(xdut.tn)")) / 2)
-    say("op_vn_v", dc)
-    say("vn_settle_shift_mv", (settled - dc) * 1e3)
+    say("op_vq_v", dc)
+    say("vq_settle_shift_mv", (settled - dc) * 1e3)
     if abs(settled - dc) > OP_MATCH_V:
-        raise MeasureError(f"the noise runs have vn at {dc:.4f} V, but the carrier transient settles at "
+        raise MeasureError(f"the noise runs have vq at {dc:.4f} V, but the carrier transient settles at "
                            f"{settled:.4f} V, so they are not at the macro's operating point")
+    return point
 
 
-def tank_part(folder):
+def tank_part(folder, point, found):
     waves = read_waves(os.path.join(folder, "noise_tran.txt"))
     time = column(waves, "time")
     tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
@@ -533,6 +537,7 @@ def tank_part(folder):
     say("carrier_mhz", f0 / 1e6)
     say("carrier_peak_mv", amplitude * 1e3)
     say("tank_c_ff", capacitance * 1e15)
+    found["carrier_hz"] = f0
     print("noise: Leeson estimate from .noise of the tank and pair, not a periodic noise analysis")
     return leeson(f0, amplitude, capacitance, density, at_f0)
 
@@ -555,19 +560,6 @@ def modulation_part(folder, noise_file, tran_file, node, slope_name):
     return density, sensitivity, slope_name
 
 
-def bias_part(folder):
-    # Use the vn noise voltage times df/dvn. It equals i_n df/dI while the vn node is flat up to
-    # the offset, and stays right when a filter on vn makes the node impedance fall before it.
-    say("vn_noise_100khz_nv", spectrum_at(os.path.join(folder, "noise_vn.txt"), FLICKER_HZ) * 1e9)
-    return report_part(*modulation_part(folder, "noise_vn.txt", "noise_tran_bias.txt",
-                                        "v(xdut.vn)", "df_dvn_mhz_per_v"), "vn_noise_1mhz_nv")
-
-
-def vctrl_part(folder):
-    return report_part(*modulation_part(folder, "noise_vctrl.txt", "noise_tran_vctrl.txt",
-                                        "v(vctrl)", "kvco_mhz_per_v"), "vctrl_noise_1mhz_nv")
-
-
 def report_part(density, sensitivity, slope_name, density_name):
     say(density_name, density * 1e9)
     if sensitivity is None:
@@ -576,33 +568,228 @@ def report_part(density, sensitivity, slope_name, density_name):
     return modulation_term(density, sensitivity)
 
 
-def phrase(names):
-    if len(names) == 1:
-        return f"{names[0]} part is"
-    return f"{', '.join(names[:-1])} and {names[-1]} parts are"
+def upstream_part(folder, point, found):
+    # Use the vq noise voltage times df/dvq. It equals i_n df/dI while the vq node is flat up to
+    # the offset, and stays right when the bias filter makes the node impedance fall before it.
+    say("vq_noise_100khz_nv", spectrum_at(os.path.join(folder, "noise_vq.txt"), FLICKER_HZ) * 1e9)
+    density, sensitivity, slope_name = modulation_part(folder, "noise_vq.txt", "noise_tran_bias.txt",
+                                                       "v(xdut.vq)", "df_dvq_mhz_per_v")
+    found["vq_density"], found["df_dvq"] = density, sensitivity
+    return report_part(density, sensitivity, slope_name, "vq_noise_1mhz_nv")
+
+
+def vctrl_part(folder, point, found):
+    return report_part(*modulation_part(folder, "noise_vctrl.txt", "noise_tran_vctrl.txt",
+                                        "v(vctrl)", "kvco_mhz_per_v"), "vctrl_noise_1mhz_nv")
+
+
+def filtered_density(density, resistance, capacitance, temperature_k, offset_hz=OFFSET_HZ):
+    """Noise on vq at the offset behind an RC filter from vn, given the noise density on vn.
+
+    The resistor's current noise sqrt(4kT/R) integrates on C, and the noise on vn falls as fc/fm
+    above the corner fc = 1/(2 pi R C). Both terms are taken well above fc, as at 1 MHz.
+    """
+    for name, value in (("noise density", density), ("filter resistance", resistance),
+                        ("filter capacitance", capacitance), ("temperature", temperature_k), ("offset", offset_hz)):
+        if not isinstance(value, numbers.Real) or not value > 0 or not math.isfinite(value):
+            raise MeasureError(f"the {name} must be a positive number, not {value!r}")
+    corner = 1.0 / (2 * math.pi * resistance * capacitance)
+    resistor = math.sqrt(4 * BOLTZMANN * temperature_k / resistance) / (2 * math.pi * capacitance * offset_hz)
+    return math.sqrt(resistor ** 2 + (density * corner / offset_hz) ** 2)
+
+
+def bench_temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise MeasureError("no SIGNOFF_TEMP for the filter resistor's noise")
+    return float(value) + 273.15
+
+
+def filtered_part(folder, point, found):
+    """The upstream term behind the hold-mode filter, from the vq density and slope of this run."""
+    if column(point, "filter_estimate") == 0:
+        return None
+    if found.get("vq_density") is None or found.get("df_dvq") is None:
+        raise MeasureError("no vq density and slope to filter")
+    resistance, capacitance = column(point, "filter_r"), column(point, "filter_c")
+    density = filtered_density(found["vq_density"], resistance, capacitance, bench_temperature())
+    print(f"noise: filtered upstream term estimated from the vq density through {resistance / 1e3:.4g} kohm and "
+          f"{capacitance * 1e12:.4g} pF, because the bias filter is not in this netlist")
+    say("vq_filtered_nv", density * 1e9)
+    return modulation_term(density, found["df_dvq"])
+
+
+def group_density(unit_density, units):
+    """Drain-current noise of a group of alike, uncorrelated units from that of one unit."""
+    if not isinstance(units, numbers.Real) or not units >= 1 or units != int(units):
+        raise MeasureError(f"a group needs a whole number of units, not {units!r}")
+    if not isinstance(unit_density, numbers.Real) or not unit_density > 0:
+        raise MeasureError(f"a unit's noise must be a positive number, not {unit_density!r}")
+    return math.sqrt(units) * unit_density
+
+
+def gate_sensitivity(current_slope, gm):
+    """Slope of f against the gate of a sink from df/dI of a current injected into its drain.
+
+    A gate step dV adds gm dV to the sink's own drain current, which is the same as taking gm dV
+    out of the drain node, so K = -gm df/dI_in.
+    """
+    for name, value in (("frequency slope", current_slope), ("gm", gm)):
+        if not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise MeasureError(f"the {name} is not a number ({value!r})")
+    if not gm > 0:
+        raise MeasureError(f"the gm must be positive, not {gm!r}")
+    return -gm * current_slope
+
+
+def device_term(current_density, current_slope, offset_hz=OFFSET_HZ):
+    """Phase noise in dBc/Hz of a drain-current noise density through df/dI, either sign."""
+    if not isinstance(current_slope, numbers.Real) or current_slope == 0 or not math.isfinite(current_slope):
+        raise MeasureError(f"the frequency must move with the drain current, slope {current_slope!r}")
+    return modulation_term(current_density, abs(current_slope), offset_hz)
+
+
+def carrier_frequency(path):
+    waves = read_waves(path)
+    time = column(waves, "time")
+    tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
+    holds, _, _ = oscillation(time, tank)
+    if not holds:
+        return None
+    return frequency(crossings(time, tank, 0.0, start=time[-1] - SLOPE_SPAN_NS * 1e-9))
+
+
+# Core bias groups: name, drain node, unit count and step in noise_op.txt
+CORE_GROUPS = (
+    ("mx_p", "v(xdut.xcore.xaip_x)", "mx_units", "mx_step"),
+    ("mx_n", "v(xdut.xcore.xain_x)", "mx_units", "mx_step"),
+    ("mt", "v(xdut.xcore.xcp_tail)", "mt_units", "mt_step"),
+    ("mb_p", "v(xdut.xcore.xaip_vb)", "mb_units", "mb_step"),
+    ("mb_n", "v(xdut.xcore.xain_vb)", "mb_units", "mb_step"),
+)
+
+
+def core_part(name, node, units_key, step_key):
+    """One core bias group: its unit's drain-current noise, scaled to the group, through df/dI."""
+    def part(folder, point, found):
+        units = column(point, units_key)
+        step = column(point, step_key)
+        gm = units * column(point, f"gm_{name}")
+        current = group_density(spectrum_at(os.path.join(folder, f"noise_{name}.txt"), OFFSET_HZ), units)
+        say(f"{name}_current_ua", units * column(point, f"id_{name}") * 1e6)
+        say(f"{name}_drain_v", column(point, node))
+        say(f"{name}_gm_ms", gm * 1e3)
+        say(f"{name}_noise_1mhz_pa", current * 1e12)
+        say(f"{name}_gate_noise_1mhz_nv", current / gm * 1e9)
+        base = carrier_frequency(os.path.join(folder, "noise_tran.txt"))
+        stepped = carrier_frequency(os.path.join(folder, f"noise_tran_{name}.txt"))
+        if base is None or stepped is None:
+            print(f"noise: noise_tran_{name}.txt or noise_tran.txt does not hold its oscillation; no slope for {name}")
+            return None
+        slope = frequency_slope((0.0, base), (step, stepped))
+        print(f"noise: {step * 1e6:.4g} uA into the {name} drain node moves f by {(stepped / base - 1) * 100:.3g}%")
+        say(f"{name}_k_mhz_per_v", gate_sensitivity(slope, gm) / 1e6)
+        return device_term(current, slope)
+    return part
+
+
+def gate_part(side):
+    """A varactor gate's noise from its bias network, through the slope of f against the gate."""
+    def part(folder, point, found):
+        node = f"v(xdut.xcore.xvar{side}_g)"
+        density = spectrum_at(os.path.join(folder, f"noise_gate_{side}.txt"), OFFSET_HZ)
+        say(f"gate_{side}_noise_1mhz_nv", density * 1e9)
+        slope = control_slope(folder, f"noise_tran_gate_{side}.txt", node)
+        if slope is None:
+            return None
+        say(f"gate_{side}_k_mhz_per_v", slope / 1e6)
+        return device_term(density, slope)
+    return part
+
+
+def supply_power(folder, point):
+    waves = read_waves(os.path.join(folder, "noise_tran.txt"))
+    time = column(waves, "time")
+    current = supply_mean(time, column(waves, "i(vsupply)"), time[-1], SLOPE_SPAN_NS)
+    return current * column(point, "v(vdd)")
+
+
+def figure_of_merit(phase_noise, carrier_hz, power_w, offset_hz=OFFSET_HZ):
+    """FOM = -L(fm) + 20 log10(f0 / fm) - 10 log10(P / 1 mW)."""
+    for name, value in (("phase noise", phase_noise), ("carrier", carrier_hz), ("power", power_w)):
+        if not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise MeasureError(f"the figure of merit needs the {name}, not {value!r}")
+    if not carrier_hz > 0 or not power_w > 0:
+        raise MeasureError("the figure of merit needs a positive carrier and power")
+    return -phase_noise + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_w / 1e-3)
+
+
+def tuning_figure_of_merit(fom, range_pct=None):
+    """FOM_T = FOM + 20 log10(tuning range in % / 10)."""
+    if range_pct is None:
+        range_pct = tuning_range_pct()
+    if not isinstance(fom, numbers.Real) or not math.isfinite(fom) or not range_pct > 0:
+        raise MeasureError(f"the tuning figure of merit needs a figure of merit and a range ({fom!r}, {range_pct!r})")
+    return fom + 20 * math.log10(range_pct / 10)
+
+
+def tuning_range_pct(low_hz=TUNING_LOW_HZ, high_hz=TUNING_HIGH_HZ):
+    """Range over its centre, in %: 66.7% for 600 MHz to 1.2 GHz."""
+    return (high_hz - low_hz) / ((high_hz + low_hz) / 2) * 100
 
 
 def measure_noise(folder):
-    check_operating_point(folder)
-    parts, missing, errors = [], [], []
-    for name, part in (("tank", tank_part), ("bias", bias_part), ("vctrl", vctrl_part)):
+    point = check_operating_point(folder)
+    print("noise: bias parts from .noise at the DC operating point and slopes from kicked transients, "
+          "not a periodic noise analysis")
+    print("noise: each core bias group's slope comes from a DC current step into its drain node, "
+          "converted to its gate with the group's gm")
+    parts = [("tank", tank_part), ("upstream", upstream_part)]
+    parts += [(name, core_part(name, node, units, step)) for name, node, units, step in CORE_GROUPS]
+    parts += [("gate_p", gate_part("p")), ("gate_n", gate_part("n")), ("vctrl", vctrl_part),
+              ("upstream_filtered", filtered_part)]
+    values, missing, errors, found = {}, [], [], {}
+    for name, part in parts:
         try:
-            value = part(folder)
+            value = part(folder, point, found)
         except MeasureError as error:
             print(f"noise: no {name} part: {error}")
             errors.append(name)
             value = None
         if value is None:
-            missing.append(name)
+            if name != "upstream_filtered" or point.get("filter_estimate") != 0:
+                missing.append(name)
             continue
         say(f"pn_{name}_dbc", value)
-        parts.append(value)
+        values[name] = value
+    core = [name for name, _, _, _ in CORE_GROUPS]
+    if all(name in values for name in core):
+        say("pn_core_bias_dbc", power_sum(values[name] for name in core))
     if missing:
         print(f"noise: no pn_1mhz_dbc, because the {phrase(missing)} missing")
         if errors:
             raise MeasureError(f"the {phrase(errors)} not measurable")
         return
-    say("pn_1mhz_dbc", power_sum(parts))
+    built = [value for name, value in values.items() if name != "upstream_filtered"]
+    total = power_sum(built)
+    say("pn_1mhz_dbc", total)
+    if "upstream_filtered" in values:
+        held = [value for name, value in values.items() if name != "upstream"]
+        say("pn_hold_1mhz_dbc", power_sum(held))
+
+    # Figures of merit from the as-built total, the carrier and the macro's supply power
+    power = supply_power(folder, point)
+    fom = figure_of_merit(total, found["carrier_hz"], power)
+    say("power_mw", power * 1e3)
+    say("tuning_range_pct", tuning_range_pct())
+    say("fom_dbc", fom)
+    say("fom_t_dbc", tuning_figure_of_merit(fom))
+
+
+def phrase(names):
+    if len(names) == 1:
+        return f"{names[0]} part is"
+    return f"{', '.join(names[:-1])} and {names[-1]} parts are"
 
 
 def main(argv):
