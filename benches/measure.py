@@ -610,7 +610,8 @@ def filtered_part(folder, point, found):
     if column(point, "filter_estimate") == 0:
         return None
     if found.get("vq_density") is None or found.get("df_dvq") is None:
-        raise MeasureError("no vq density and slope to filter")
+        print("noise: no vq density and slope, so no filtered upstream term")
+        return None
     resistance, capacitance = column(point, "filter_r"), column(point, "filter_c")
     density = filtered_density(found["vq_density"], resistance, capacitance, bench_temperature())
     print(f"noise: filtered upstream term estimated from the vq density through {resistance / 1e3:.4g} kohm and "
@@ -678,6 +679,13 @@ def core_part(name, node, units_key, step_key):
         current = group_density(spectrum_at(os.path.join(folder, f"noise_{name}.txt"), OFFSET_HZ), units)
         say(f"{name}_current_ua", units * column(point, f"id_{name}") * 1e6)
         say(f"{name}_drain_v", column(point, node))
+        if f"vdsat_{name}" in point:
+            say(f"{name}_vdsat_v", column(point, f"vdsat_{name}"))
+        swing = read_waves(os.path.join(folder, "noise_tran.txt"))
+        if node in swing:
+            # Lowest drain voltage over the closing span, the sink's headroom on the swing
+            inside = swing["time"] >= swing["time"][-1] - SLOPE_SPAN_NS * 1e-9
+            say(f"{name}_drain_low_v", float(np.min(swing[node][inside])))
         say(f"{name}_gm_ms", gm * 1e3)
         say(f"{name}_noise_1mhz_pa", current * 1e12)
         say(f"{name}_gate_noise_1mhz_nv", current / gm * 1e9)
