@@ -135,7 +135,7 @@ datasheet-runs: setup netlists layout core-netlist
 	-signoff sim $(CONFIG) band --corner ss_cold,ff_cold --samples 0 -j 2 --at code=0 --at vctrl_frac=0 --out build/bands/low
 	-signoff sim $(CONFIG) band --corner ss_cold,ff_cold --samples 0 -j 2 --at code=15 --at vctrl_frac=1 --out build/bands/high
 	-signoff sim $(CONFIG) startup --corner ss_cold --samples 0 -j 1 --at code=0 --at vctrl_frac=0 --out build/startup_code0
-	-for code in 0 7 15; do signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --at code=$$code --out build/noise/code_$$code; done
+	-for code in 0 7 15; do signoff sim benches/datasheet.toml noise --corner tt --samples 0 -j 1 --at code=$$code --out build/noise/code_$$code; done
 	signoff sim $(CONFIG) whole --corner tt --samples 0 -j 3 --at code=0,7,15 --at vctrl_frac=0.5 --out build/whole_tt
 	signoff sim benches/datasheet.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4 --out build/powerdown
 

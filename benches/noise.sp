@@ -36,9 +36,10 @@ igate_p_step 0 xdut.xcore.xvarp_g dc 0
 igate_n_step 0 xdut.xcore.xvarn_g dc 0
 
 * One unit of each core bias group, at its group's operating point
-* Each copy has its gate and drain on ideal DC sources set from the operating point, and a
-* noiseless CCVS turns its drain current into a voltage for .noise, so each run sees the noise of
-* that unit alone. The units are uncorrelated and alike, so a group of N has sqrt(N) times it.
+* ngspice can list each device's noise generators (pts_per_summary), but the extraction renumbers the
+* devices, so the bench holds a copy of one unit with its gate and drain on ideal DC sources set from the
+* operating point. A noiseless CCVS turns the copy's drain current into a voltage, so its .noise holds
+* that unit's noise alone, and a group of N alike, uncorrelated units has sqrt(N) times it.
 .param unit_w=4 unit_l=0.5 unit_ad=0.58 unit_pd=4.29
 .param mx_units=12 mt_units=24 mb_units=3
 .csparam mx_units={mx_units}

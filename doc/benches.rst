@@ -36,13 +36,17 @@ bias      reference and band_dac with 2 pF of mirror       settle_ns of the refe
                                                            unit current and power
 loop      buffer with its rated load, loop broken for AC   pm_deg, ugf_mhz, dc_loop_gain
           only by voltage and current injection
-noise     .noise and AC of the tank at the operating       pn_1mhz_dbc, the power sum of
-          point and .noise on vn and vctrl from 10 kHz to  pn_tank_dbc, pn_bias_dbc and
-          10 MHz, then three kicked 40 ns transients: as   pn_vctrl_dbc; vn noise at 100 kHz
-          is, with 0.6 uA more into vn, and with vctrl     and 1 MHz, df_dvn_mhz_per_v, vctrl
-          1% of vdd higher                                 noise at 1 MHz, kvco_mhz_per_v;
-                                                           carrier frequency, amplitude and
-                                                           tank capacitance
+noise     .noise and AC of the tank at the operating       pn_1mhz_dbc, the power sum of the
+          point, .noise on vq, vctrl, both varactor gates  parts pn_tank_dbc, pn_upstream_dbc,
+          and one unit copy of each core bias group from   pn_mx_p_dbc, pn_mx_n_dbc,
+          10 kHz to 10 MHz, then eleven kicked 40 ns       pn_mt_dbc, pn_mb_p_dbc,
+          transients: as is, with 0.6 uA more into vq,     pn_mb_n_dbc, pn_gate_p_dbc,
+          vctrl 1% of vdd higher, and a small DC current   pn_gate_n_dbc and pn_vctrl_dbc;
+          into each core bias drain node and each          pn_core_bias_dbc;
+          varactor gate                                    pn_upstream_filtered_dbc and
+                                                           pn_hold_1mhz_dbc; each part's
+                                                           density and slope; power_mw,
+                                                           fom_dbc, fom_t_dbc
 divider   divider with a 200 ohm sine source on outp and   ratio and power_mw
           outn
 inductor  one active inductor on the reference and DAC,    l_nh, rs_ohm and q_100mhz at
@@ -78,29 +82,64 @@ comparison uses the other 12 codes at vdd/2, the band edges of codes 1, 7, 8 and
 at vdd/4 and 3 vdd/4, and prints the worst error of each set and the worst of all three as
 agree_error_pct. A point that does not hold its oscillation stops the bench with an error.
 
-The noise figure is an estimate with three parts, each printed in dBc/Hz and added as powers
+The noise figure is an estimate with ten parts, each printed in dBc/Hz and added as powers
 into pn_1mhz_dbc. The bench runs at the deck's code parameter (4, the code nearest 900 MHz at
-tt, unless a row sets it) and vctrl = vdd/2. ngspice has no periodic noise analysis, so the tank part takes the tank noise
-current from the output noise of the linearised circuit over the tank impedance, and
+tt, unless a row sets it) and vctrl = vdd/2, on the extracted core only, because it reaches the
+core's inner nets by their extracted names (xdut.xcore.xaip_x and so on). ngspice has no
+periodic noise analysis, so the tank part takes the tank noise current from the output noise
+of the linearised circuit over the tank impedance, and
 L = i_n^2 / (4 V0^2 C^2 (2 pi 1 MHz)^2), with V0 the differential peak and C the differential
 tank capacitance.
 
-The band DAC's output vn sets the inductance of both active inductors and the tail current, so
-its noise at the offset modulates the frequency directly. The bias part takes the noise density
-on vn at fm = 1 MHz from its own .noise run. For df/dvn it divides the frequency change that
-the extra current into vn makes by the shift of vn, both taken over whole carrier cycles. It is
-L = 20 log10(v_n df/dvn / (sqrt(2) fm)). This equals i_n df/dI for the DAC output current
-while the vn node is flat up to fm, and it stays right when a filter on vn makes the node
-impedance fall before fm. As a check, 1 nA/sqrt(Hz) at 1e12 Hz/A and 1 MHz gives -63 dBc/Hz.
-The vctrl part has the same form, with the noise on vctrl (driven through 1 kohm) and Kvco from
-the transient with vctrl raised. Both slopes must be positive, because the frequency rises with
-the bias current and with vctrl.
+The other parts modulate the frequency, and each is L = 20 log10(s K / (sqrt(2) fm)) with s
+the noise density at fm = 1 MHz and K the slope of f against the same quantity. As a check,
+1 nA/sqrt(Hz) at 1e12 Hz/A and 1 MHz gives -63 dBc/Hz.
+
+======================= ================================== ====================================
+Part                    Noise density                      Slope
+======================= ================================== ====================================
+upstream bias           .noise on vq, the core's bias      frequency change over the shift of
+                        (reference, DAC and, once built,   vq for 0.6 uA more into vq, over
+                        the bias filter)                   whole carrier cycles
+MX p, MX n, MT, MB p,   .noise of the drain current of one df/dI for a DC current into the
+MB n                    unit copy at the group's           group's drain node, converted to
+                        operating point, times sqrt(N)     the gate with the group's gm
+varactor gates p and n  .noise on each gate                frequency change over the gate's
+                                                           shift for 5 uA more into it
+vctrl                   .noise on vctrl, driven through    Kvco for vctrl 1% of vdd higher
+                        1 kohm
+======================= ================================== ====================================
+
+A core bias group (MX, 12 units into each x node; MT, 24 units under the pair; MB, 3 units
+into each replica) is not on vq, and its units are uncorrelated with the other side and with
+the DAC. The bench holds one unit copy for each group with its gate and drain on ideal DC
+sources, which it sets from the operating point, and reads its drain current through a
+noiseless CCVS, so the copy's .noise holds that unit's own noise only. A DC current into a
+drain node equals, in small signal, a drain-current step of the same size, so the slope comes
+from that current step and needs no access to the group's gates. The measure prints each
+group's drain-current noise and its gate-referred noise (over N gm of the copy), and the gate
+slope K = -N gm df/dI, because current into the drain takes away from the sink's own current.
+It also prints each group's DC drain voltage, Vdsat and lowest drain voltage on the swing.
+The slopes are quasi-static, so noise that the tail converts from around 2 f0 is not counted.
+
+The upstream part uses the vq density as measured. While vq is linked straight to vn
+(filter_estimate = 1 in the deck), the measure also prints the hold-mode term from the same
+density behind the filter, sqrt(4kT/Rf) / (2 pi Cf fm) and the vq noise times fc/fm added as
+powers, with Rf = 320 kohm, Cf = 12 pF and T the corner's temperature, and pn_hold_1mhz_dbc
+with that term in place of the measured one. Once the filter is in the netlist, you set
+filter_estimate to 0 and run with hold high, and pn_1mhz_dbc is the hold-mode figure.
+
+The figures of merit use pn_1mhz_dbc, the carrier and the supply power of the same bench over
+the last 20 ns of the carrier transient. Every current the bench draws from its one supply
+goes into the macro's vdd pin, so this is the macro's power.
+FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), and FOM_T = FOM + 20 log10(TR / 10)
+with TR the specification's range of 600 MHz to 1200 MHz, 66.7% of its centre.
 
 When a part cannot be measured, the measure says so on a plain line and prints no
 pn_1mhz_dbc. The operating point comes from Newton with nodesets on the tank, the reference and
 vn, and the divider's TSPC stage outputs are tied to ground through noiseless 1 Gohm resistors,
 because their clock stands still at DC. The transient fallback is off, and the measure fails
-unless vn at the operating point lies within 2 mV of its mean over the carrier transient. Each
+unless vq at the operating point lies within 2 mV of its mean over the carrier transient. Each
 later noise run starts after a reset.
 
 The start-up growth rate is taken from the running envelope of the tank difference, the largest

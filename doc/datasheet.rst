@@ -155,25 +155,29 @@ the model, a schematic run, a run with the extracted core, or the routed or draw
 Phase noise
 -----------
 
-The phase noise is a Leeson estimate from .noise of the tank and pair, with the bias (vn) and
-vctrl parts added as powers, at a 1 MHz offset, tt, vctrl = vdd/2 (noise bench, extracted
-core). ngspice has no periodic noise analysis. The power is the whole bench's at the same code
-and tt. FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), and FOM_T adds
-20 log10(TR / 10%) with the macro's tuning range TR of 104.3% at tt (454 MHz at code 0,
-vctrl = 0 to 1444 MHz at code 15, vctrl = vdd, band bench).
+The phase noise is a Leeson estimate from .noise of the tank and pair, with the upstream bias
+on vq, each of the core's own bias groups (MX on each side, the tail MT and the replica sinks
+MB), both varactor gate networks and vctrl added as powers, at a 1 MHz offset, tt,
+vctrl = vdd/2 (noise bench, extracted core). ngspice has no periodic noise analysis, so every
+part is a quasi-static estimate. The benches guide gives the method. P is the macro's supply
+power in the same bench. FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), and FOM_T adds
+20 log10(TR / 10%) with the specification's tuning range TR of 600 MHz to 1200 MHz, which is
+66.7% of its centre.
 
-===== ========= ======= ======= ======== ======= ======= ====== =======
-Code  f0 (MHz)  Tank    Bias    vctrl    Total   P (mW)  FOM    FOM_T
-===== ========= ======= ======= ======== ======= ======= ====== =======
-0     535.6     -96.0   -81.1   -119.8   -81.0   3.40    130.3  150.6
-7     1039.4    -101.4  -78.6   -118.1   -78.6   7.16    130.4  150.8
-15    1291.1    -101.9  -78.3   -117.5   -78.2   11.17   130.0  150.3
-===== ========= ======= ======= ======== ======= ======= ====== =======
+===== ========= ======= ========= ========= ======= ======== ======= ======= ====== =======
+Code  f0 (MHz)  Tank    Upstream  Core      Varac.  vctrl    Total   P (mW)  FOM    FOM_T
+                        (vq)      bias      gates
+===== ========= ======= ========= ========= ======= ======== ======= ======= ====== =======
+4     886.9     -100.9  -81.2     -91.0     -111.2  -119.0   -80.7   5.70    132.1  148.6
+===== ========= ======= ========= ========= ======= ======== ======= ======= ====== =======
 
-Phase noise parts and total in dBc/Hz at 1 MHz. Runs: ``make datasheet-runs`` (noise at
-codes 0, 7 and 15 and whole at the same codes, tt). The bias part sets the total at every
-code, so the specification's stretch row (at most -85 dBc/Hz) is missed. The design note on
-bias noise records the attempts.
+Phase noise parts and total in dBc/Hz at 1 MHz. Run:
+``signoff sim signoff/plavix.toml noise --corner tt --samples 0 -j 1 --out build/sim/noise_tt``.
+With hold high, the bias filter (320 kohm and 12 pF) would bring the upstream part to an
+estimated -101.3 dBc/Hz and the total to -90.2 dBc/Hz. ``make datasheet-runs`` runs the same
+bench at codes 0, 7 and 15, and those rows are not in this revision. The upstream part sets
+the total, so the specification's stretch row (at most -85 dBc/Hz) is missed. The design notes
+on bias noise and on the core bias devices record the attempts.
 
 Supply current with en low
 --------------------------

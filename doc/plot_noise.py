@@ -15,8 +15,10 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import measure  # noqa: E402
 
-FIGURES = ("carrier_mhz", "pn_tank_dbc", "pn_bias_dbc", "pn_vctrl_dbc", "pn_1mhz_dbc",
-           "df_dvn_mhz_per_v", "kvco_mhz_per_v")
+FIGURES = ("carrier_mhz", "pn_tank_dbc", "pn_upstream_dbc", "pn_vctrl_dbc", "pn_1mhz_dbc",
+           "df_dvq_mhz_per_v", "kvco_mhz_per_v")
+# Core bias groups and varactor gate networks, each with its own spectrum file
+GROUPS = {"core bias devices": ("mx_p", "mx_n", "mt", "mb_p", "mb_n"), "varactor gate bias": ("gate_p", "gate_n")}
 # The bench prints its figures to 6 digits, so a recomputed part must agree to within this
 MATCH_DB = 0.01
 
@@ -31,7 +33,8 @@ def printed(path):
             found = re.match(r"^(\w+) = (\S+)$", line.strip())
             if found:
                 values[found.group(1)] = float(found.group(2))
-    missing = [name for name in FIGURES if name not in values]
+    needed = list(FIGURES) + [f"pn_{name}_dbc" for names in GROUPS.values() for name in names]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise SystemExit(f"plot_noise: {path} lacks {', '.join(missing)}")
     return values
@@ -43,21 +46,37 @@ def describe(case):
     return f"code {found.group(2)}, {found.group(1)}" if found else case
 
 
+def scaled(case, name, level, offsets):
+    """A part against offset from its 1 MHz level and the shape of its own noise spectrum."""
+    spectrum = measure.read_waves(os.path.join(case, f"noise_{name}.txt"))
+    frequency = measure.column(spectrum, "frequency")
+    density = measure.column(spectrum, "onoise_spectrum")
+    if not np.allclose(frequency, offsets):
+        raise SystemExit(f"plot_noise: {case}: the {name} sweep differs in frequency")
+    at = measure.density_at(frequency, density, measure.OFFSET_HZ)
+    return [level + 20 * math.log10(value / at) - 20 * math.log10(offset / measure.OFFSET_HZ)
+            for value, offset in zip(density, offsets)]
+
+
 def curves(case):
-    """Tank, bias, vctrl and total in dBc/Hz over the offsets of the .noise sweeps."""
+    """Every part and the total in dBc/Hz over the offsets of the .noise sweeps."""
     values = printed(os.path.join(case, "post.log"))
     try:
-        bias = measure.read_waves(os.path.join(case, "noise_vn.txt"))
+        bias = measure.read_waves(os.path.join(case, "noise_vq.txt"))
         tune = measure.read_waves(os.path.join(case, "noise_vctrl.txt"))
         offsets = measure.column(bias, "frequency")
         if not np.allclose(offsets, measure.column(tune, "frequency")):
-            raise SystemExit(f"plot_noise: {case}: the vn and vctrl sweeps differ in frequency")
+            raise SystemExit(f"plot_noise: {case}: the vq and vctrl sweeps differ in frequency")
         parts = {
-            "bias (vn)": [measure.modulation_term(float(density), values["df_dvn_mhz_per_v"] * 1e6, float(offset))
-                          for density, offset in zip(measure.column(bias, "onoise_spectrum"), offsets)],
+            "upstream bias (vq)": [measure.modulation_term(float(density), values["df_dvq_mhz_per_v"] * 1e6,
+                                                           float(offset))
+                                   for density, offset in zip(measure.column(bias, "onoise_spectrum"), offsets)],
             "vctrl": [measure.modulation_term(float(density), values["kvco_mhz_per_v"] * 1e6, float(offset))
                       for density, offset in zip(measure.column(tune, "onoise_spectrum"), offsets)],
         }
+        for label, names in GROUPS.items():
+            members = [scaled(case, name, values[f"pn_{name}_dbc"], offsets) for name in names]
+            parts[label] = [measure.power_sum(group) for group in zip(*members)]
     except measure.MeasureError as error:
         raise SystemExit(f"plot_noise: {case}: {error}")
 
@@ -67,7 +86,7 @@ def curves(case):
     total = [measure.power_sum(group) for group in zip(*parts.values())]
 
     # Check the recomputed parts against the bench at 1 MHz
-    checks = {"bias (vn)": "pn_bias_dbc", "vctrl": "pn_vctrl_dbc"}
+    checks = {"upstream bias (vq)": "pn_upstream_dbc", "vctrl": "pn_vctrl_dbc", "core bias devices": "pn_core_bias_dbc"}
     for label, name in checks.items():
         at = float(np.interp(math.log(measure.OFFSET_HZ), np.log(offsets), parts[label]))
         if abs(at - values[name]) > MATCH_DB:
@@ -96,12 +115,13 @@ def main():
         cases.append(os.path.dirname(found[0]))
 
     figure, panels = plt.subplots(1, len(cases), figsize=(8.0, 5.0), dpi=100, sharey=True, squeeze=False)
-    styles = {"tank and pair": "tab:green", "bias (vn)": "tab:red", "vctrl": "tab:purple"}
+    styles = {"tank and pair": "tab:green", "upstream bias (vq)": "tab:red", "core bias devices": "tab:orange",
+              "varactor gate bias": "tab:blue", "vctrl": "tab:purple"}
     for axes, case in zip(panels[0], cases):
         print(f"plot_noise: reading {case}")
         values, offsets, parts, total = curves(case)
         for label, colour in styles.items():
-            axes.semilogx(offsets, parts[label], color=colour, linewidth=2.5 if label == "bias (vn)" else 1.2,
+            axes.semilogx(offsets, parts[label], color=colour, linewidth=2.5 if label == "upstream bias (vq)" else 1.2,
                           label=label)
         axes.semilogx(offsets, total, color="black", linewidth=1, linestyle="--", label="total")
         axes.plot(measure.OFFSET_HZ, values["pn_1mhz_dbc"], "ko", markersize=4)

@@ -291,6 +291,8 @@ foreach c {m2 m4 ma mx mb mt mr md ms pair rf rb r1 r2 cm} {
 }
 
 # Positions of the unmirrored (right) half
+# The tail spans both halves on the nmos row, so the inner edge moves out with it.
+set x_inner [expr {max($x_inner, $half_w(mt))}]
 set x_m2 [expr {$x_inner + $half_w(m2)}]
 set x_m4 [expr {$x_m2 + $half_w(m2) + $half_w(m4)}]
 set x_ma [expr {$x_m4 + $half_w(m4) + $half_w(ma)}]
@@ -298,6 +300,8 @@ set x_mr [expr {$x_inner + $half_w(mr)}]
 set x_rf [expr {$x_mr + $half_w(mr) + $half_w(rf)}]
 set x_mx [expr {$x_rf + $half_w(rf) + $half_w(mx)}]
 set x_mb [expr {$x_mx + $half_w(mx) + $half_w(mb)}]
+# Keep MA's vb column over MB's drain track, because longer MX units push MB out
+set x_ma [expr {max($x_ma, $x_mb + [lindex $cols(core_mb) 0] - [lindex $cols(core_ma) 1] + 0.45)}]
 set x_ai_outer [expr {max($x_ma + $half_w(ma) + 0.27, $x_mb + $half_w(mb))}]
 lassign $bbox(core_cm) cm_x1 cm_y1 cm_x2 cm_y2
 set x_cm [expr {$x_ai_outer + 2.0 - $cm_x1}]

@@ -82,9 +82,11 @@ reference, band DAC, buffers and divider as schematics and 10 fF of wire on each
 | Hold slack, 5% derate | at least 0 ns | 0.179 ns | ff_n40C_1v95 | routed layout |
 | Detailed-route and antenna violations | 0 | 0 and 0 | | routed layout |
 
-The phase-noise estimate is set by the bias: at code 4 the tank and pair give -100.9 dBc/Hz and
-the bias on vn -81.2 dBc/Hz, so the stretch row is missed (design note on bias noise). The
-quiet-bias hold mode that would filter the bias once the band is chosen is not built yet. The
+The phase-noise estimate is set by the bias: at code 4 the tank and pair give -100.9 dBc/Hz,
+the upstream bias on vq -81.2 dBc/Hz and the core's own bias devices -91.0 dBc/Hz, so the
+stretch row is missed (design notes on bias noise and on the core bias devices). The quiet-bias
+hold mode that would filter the bias once the band is chosen is not built yet. With its filter
+estimated from the same run, the total would be -90.2 dBc/Hz (noise bench, extracted core). The
 sign-off table prints "on the schematic" for the macro rows because four of the macro's blocks
 are schematics; the run's notes show the core extracted. What is still missed, and why, is in
 `signoff/pending`, which `make test` prints. The budgets behind the design are in
