@@ -64,7 +64,8 @@ hunit_mb_n unit_mb_n_noise 0 vunit_mb_n 1
 
 * Bias filter of the hold mode, for the estimate of the filtered upstream term
 * filter_estimate = 1 while vq is linked straight to vn. Set it to 0 once the filter is in the
-* netlist, because the vq density then holds the filter itself.
+* netlist, because the vq density then holds the filter itself. With hold high vq then sits behind
+* Rf, so bias_step must shrink by about Rf over the diode's 1/gm to keep the shift of vq near 1 mV.
 .param filter_estimate=1 filter_r=320k filter_c=12p
 .csparam filter_estimate={filter_estimate}
 .csparam filter_r={filter_r}

@@ -209,16 +209,16 @@ through its own frequency sensitivity (ngspice has no periodic noise analysis). 
      - sign-off run, noise bench, extracted core
    * - Upstream bias through the quiet-bias filter
      - at most -99 dBc/Hz
-     - the filter is not built
-     -
+     - -101.3 dBc/Hz estimated from the vq density, the filter is not built
+     - noise bench, extracted core
    * - The core's own bias devices (MX, the tail, the replica sinks)
      - at most -95 dBc/Hz
-     - not counted yet (about -90.5 dBc/Hz by calculation)
-     -
+     - -91.0 dBc/Hz, missed (two attempts, design note on the core bias devices)
+     - noise bench, extracted core
    * - Total with the quiet bias
      - at most -90 dBc/Hz, aim -95 dBc/Hz
-     - not built
-     -
+     - -90.2 dBc/Hz with the filter estimated, the filter is not built
+     - noise bench, extracted core
    * - Quiet-bias filter
      - corner at most 50 kHz, Cf at least 12 pF of nfet gate
      - not built
