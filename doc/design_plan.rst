@@ -213,7 +213,7 @@ through its own frequency sensitivity (ngspice has no periodic noise analysis). 
      - noise bench, extracted core
    * - The core's own bias devices (MX, the tail, the replica sinks)
      - at most -95 dBc/Hz
-     - -91.0 dBc/Hz, missed (two attempts, design note on the core bias devices)
+     - -91.0 dBc/Hz, missed (three attempts, design note on the core bias devices)
      - noise bench, extracted core
    * - Total with the quiet bias
      - at most -90 dBc/Hz, aim -95 dBc/Hz

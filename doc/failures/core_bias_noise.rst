@@ -65,7 +65,8 @@ Attempts
 
 Every consumer on vn (MX, MB, MT and the DAC's 4-unit comparator) and the DAC's 4-unit vn
 diode share one unit, so each attempt changed that unit everywhere, in the size table of the
-layout script, in the leaves and in the bias bench's load units.
+layout script, in the leaves, in the bias bench's load units and in the copies of the unit in
+the core-alone, inductor and noise benches.
 
 ========= ========== ============ ================ ============= ============== ================
 Unit      Core part  Total, hold  f(15, vdd)       20 samples    f(0, 0)        MX, ss_cold,
@@ -78,6 +79,7 @@ Unit      Core part  Total, hold  f(15, vdd)       20 samples    f(0, 0)        
                                                                                 Vdsat 0.229 V,
                                                                                 34 mV lowest
 4/0.6     -92.2      -91.2        1218.2           1179.9        554.0          not run
+2.8/0.7   -92.8      -91.8        1260.1           1222.8        565.6          not run
 ========= ========== ============ ================ ============= ============== ================
 
 The first row is the committed design, and its band figures are from the sign-off run of the
@@ -91,8 +93,16 @@ carrier transient.
    triode for part of every cycle, and there its channel charge loads x in proportion to L.
 2. A 0.6 um unit cut the core part by 1.2 dB and kept f(15, vdd) at 1218.2 MHz nominal, but
    sample 15 of the 20 mismatch samples gave 1179.9 MHz, so f_top_cold_mismatch was missed.
+3. A 2.8/0.7 unit keeps the gate area of 4/0.5, so the channel charge on x stays, and takes
+   30% off the drain junction and overlap capacitance. It cut the core part by 1.8 dB and
+   raised both ends of the range (f(0, 0) at ff_cold 583.1 MHz worst over 20 samples, under
+   600 MHz). The overlap of bands 0 and 1 at ss_hot fell from 21.2% to 20.2%, against the 20%
+   limit. The core's own sign-off (``signoff run signoff/core.toml``) failed: the core alone
+   at ss_cold, code 15 no longer started on its bias diode (no frequency for f_top_core), and
+   the narrower nmos row broke metal 2 spacing at the tail's drain track and the nwell and
+   HVI spacing beside MA.
 
-Both attempts were taken back. The layout script now moves the inner edge of each half out
+All three attempts were taken back. The layout script now moves the inner edge of each half out
 with the tail and keeps MA's vb column over MB's drain track when the units grow. At the 0.5
 um unit it draws the committed core unchanged (the extraction is identical).
 
@@ -104,11 +114,18 @@ already used up, so it needs its own check of f(15, vdd) with 20 samples. It was
 Runs (extracted core unless stated):
 
 - ``signoff sim signoff/plavix.toml noise --corner tt --samples 0 -j 1 --out build/sim/noise_tt_l1``
-  and ``--out build/sim/noise_tt_l06`` for the two attempts at code 4
+  and ``--out build/sim/noise_tt_l06`` and ``build/sim/noise_tt_w28`` for the three attempts
+  at code 4
 - ``signoff sim signoff/plavix.toml noise --corner ss_cold --samples 0 -j 1 --at code=15 --at vctrl_frac=1``
   for the x-node headroom of the first row and of the 1 um unit
 - ``signoff sim signoff/plavix.toml band --corner ss_cold --samples 0 -j 1 --at code=15 --at vctrl_frac=1``
   and ``--corner ff_cold ... --at code=0 --at vctrl_frac=0`` for each attempt, and the same
   ss_cold run with ``--schematic`` at the 0.5 um and 1 um units
 - ``signoff sim signoff/plavix.toml band --corner ss_cold --samples 20 -j 3 --at code=15 --at vctrl_frac=1``
-  for the 0.6 um unit
+  for the 0.6 um unit, and the same with ``-j 2`` at ss_cold and at ff_cold (code 0,
+  vctrl_frac 0) for the 2.8/0.7 unit
+- ``signoff sim signoff/plavix.toml pair --corner ss_hot --samples 0 -j 1 --at band=0`` (and
+  band 7, and band 0 at tt, ss_cold and ff_cold) for the 2.8/0.7 unit
+- ``signoff run signoff/core.toml -j 2`` for the 2.8/0.7 unit, and again for the committed
+  core with the new layout script (LVS passes, DRC open only on the licon.16 item of
+  signoff/pending, area 11007 um2)
