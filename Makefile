@@ -10,7 +10,7 @@ XSCHEM := xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory'
 
 comma := ,
 
-CELLS := active_inductor cross_pair varactor reference band_dac buffer divider
+CELLS := active_inductor cross_pair varactor reference band_dac bias_filter buffer divider
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIG := signoff/plavix.toml

@@ -1,7 +1,7 @@
 Plavix band edge frequency
 .include ../spice/plavix.spice
 .param vdd=1.8 code=15 vctrl_frac=1
-.param en_start=1 en_ns=0 en_off_ns=1e9
+.param en_start=1 en_ns=0 en_off_ns=1e9 hold=0
 .include drive.inc
 
 * Kick the tank from a large differential step

@@ -1,6 +1,6 @@
 Plavix reference and band DAC start-up
 
-.param code=15
+.param code=15 hold=0
 .param bit0={floor(code)-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -18,38 +18,43 @@ Vcode2 code2_drive 0 {vdd*bit2}
 Rcode2 code2_drive code2 1k
 Vcode3 code3_drive 0 {vdd*bit3}
 Rcode3 code3_drive code3 1k
+Vhold hold_drive 0 {vdd*hold}
+Rhold hold_drive hold 1k
 
 * reference into the DAC input
 Xreference vdd 0 en iref reference
 Viref iref_dac iref 0
 Xdac vdd 0 en code0 code1 code2 code3 iref_dac vn band_dac
 
-* gate load of 200 consumer units on vn
+* bias filter between vn and the consumers
+Xfilter vdd 0 en hold iref_dac vn vq bias_filter
+
+* gate load of 200 consumer units on vq
 Vload load_drain 0 0.6
-Xload1 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-Xload2 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-Xload3 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-Xload4 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-Xload5 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-Xload6 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-Xload7 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-Xload8 load_drain vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload1 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload2 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload3 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload4 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload5 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload6 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload7 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+Xload8 load_drain vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
 
 * consumer units at the ends and middle of their drain range
 Vunit_low unit_low 0 0.25
-Xunit_low unit_low vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xunit_low unit_low vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vunit_mid unit_mid 0 0.6
-Xunit_mid unit_mid vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xunit_mid unit_mid vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vunit_high unit_high 0 1.2
-Xunit_high unit_high vn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xunit_high unit_high vq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
 save v(en) v(vdd) i(viref) i(vsupply) i(vunit_low) i(vunit_mid) i(vunit_high)
 
 * start from the disabled state, which the operating point holds
-echo "bias: transient, enable at 20 ns"
-tran 20p 220n 0 50p
+echo "bias: transient, enable at 20 ns, 600 ns"
+tran 20p 620n 0 50p
 
 let last = length(time) - 1
 let supply = v(vdd)[last]
@@ -75,7 +80,7 @@ let unit_last = vecmax(unit_out * time)
 let reference_start = vecmax(abs(reference) * (time lt enable_time - 100p))
 let unit_start = vecmax(abs(unit) * (time lt enable_time - 100p))
 
-meas tran supply_current avg i(vsupply) from=200n to=220n
+meas tran supply_current avg i(vsupply) from=600n to=620n
 let power = -supply_current * supply
 
 echo "bias: final reference $&reference_final A, unit $&unit_final A"

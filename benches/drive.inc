@@ -11,6 +11,10 @@ vsupply vdd 0 {vdd}
 venable en_source 0 pulse({en_start*vdd} {vdd} {en_ns*1n} 100p 100p {(en_off_ns-en_ns)*1n} 2)
 renable en_source en 1k
 
+* Quiet-bias hold at a CMOS level
+vhold hold_source 0 {hold*vdd}
+rhold hold_source hold 1k
+
 * Code pins at CMOS levels
 vcode0 code0_source 0 {code_b0*vdd}
 vcode1 code1_source 0 {code_b1*vdd}
@@ -28,7 +32,7 @@ vbias vres_source 0 {vdd}
 rbias vres_source vres 10k
 
 * Macro, rated loads and the search counter input
-xdut vdd 0 en code0 code1 code2 code3 vctrl vres outp outn div plavix
+xdut vdd 0 en hold code0 code1 code2 code3 vctrl vres outp outn div plavix
 cloadp outp 0 100f
 cloadn outn 0 100f
 cloaddiv div 0 10f

@@ -330,7 +330,7 @@ def measure_startup(folder):
         print("startup: the output is not settled at 300 mV or more; no settle_ns")
     else:
         say("settle_ns", settle * 1e9)
-    # Reference by the drop of the DAC input from vdd, tail by its gate vn
+    # Reference by the drop of the DAC input from vdd, tail by its gate vq
     tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
     reference = vdd_value(waves) - column(waves, "v(xdut.iref)")
     settled = first_reach(time, reference, SETTLE_FRACTION, enable)
@@ -338,14 +338,15 @@ def measure_startup(folder):
         print("startup: the reference does not settle; no ref_settle_ns")
     else:
         say("ref_settle_ns", (settled - enable) * 1e9)
-    reached = first_reach(time, column(waves, "v(xdut.vn)"), SETTLE_FRACTION, enable)
+    tail = column(waves, "v(xdut.vq)")
+    reached = first_reach(time, tail, SETTLE_FRACTION, enable)
     if reached is None:
         print("startup: the tail bias does not settle; no bias_settle_ns or seed_left_mv")
     else:
         say("bias_settle_ns", (reached - enable) * 1e9)
         say("seed_left_mv", abs(np.interp(reached, time, tank)) * 1e3)
-    # Take growth from vn at half its final value: before the tail conducts, leakage can move the seed
-    arriving = first_reach(time, column(waves, "v(xdut.vn)"), 0.5, enable)
+    # Take growth from vq at half its final value: before the tail conducts, leakage can move the seed
+    arriving = first_reach(time, tail, 0.5, enable)
     rate = None if arriving is None else growth_rate(time, tank, start=arriving)
     if rate is None:
         print("startup: no stretch of exponential growth in the tank once vn is half up; no growth_per_s")

@@ -1,7 +1,7 @@
 Plavix phase noise, Leeson estimate from .noise
 .include ../spice/plavix.spice
 .param vdd=1.8 code=4 vctrl_frac=0.5
-.param en_start=1 en_ns=0 en_off_ns=1e9
+.param en_start=1 en_ns=0 en_off_ns=1e9 hold=1
 .include drive.inc
 
 * Differential test current across the tank, from tp through the source into tn

@@ -3,7 +3,7 @@ Plavix adjacent band span and overlap
 .param vdd=1.8 band=0
 .param pair_step=0 pair_end=0
 .param code={band+pair_step} vctrl_frac={pair_end}
-.param en_start=1 en_ns=0 en_off_ns=1e9
+.param en_start=1 en_ns=0 en_off_ns=1e9 hold=0
 .include drive.inc
 
 * Kick the tank from a large differential step

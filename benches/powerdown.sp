@@ -1,7 +1,7 @@
 Plavix supply current after en falls
 .include ../spice/plavix.spice
 .param vdd=1.8 code=15 vctrl_frac=0.5
-.param en_start=0 en_ns=2 en_off_ns=300
+.param en_start=0 en_ns=2 en_off_ns=300 hold=0
 .include drive.inc
 
 * Seed the tank with 1 mV differential while en is low

@@ -1,7 +1,7 @@
 Plavix whole circuit from enable
 .include ../spice/plavix.spice
 .param vdd=1.8 code=7 vctrl_frac=0.5
-.param en_start=0 en_ns=2 en_off_ns=1e9
+.param en_start=0 en_ns=2 en_off_ns=1e9 hold=0
 .include drive.inc
 
 * Seed the tank with 1 mV differential while en is low

@@ -3,8 +3,8 @@ Benches
 
 Every bench is a plain ngspice deck under ``benches/`` around the whole macro, except bias,
 loop and divider, which hold one block with its next stage as load. The macro benches share
-``benches/drive.inc``: the supply, en through 1 kohm with 100 ps edges, the code pins at CMOS
-levels through 1 kohm, vctrl at vctrl_frac times vdd through 1 kohm, vres at vdd through
+``benches/drive.inc``: the supply, en through 1 kohm with 100 ps edges, hold and the code pins
+at CMOS levels through 1 kohm, vctrl at vctrl_frac times vdd through 1 kohm, vres at vdd through
 10 kohm, 100 fF on outp and outn and 10 fF on div. ``benches/measure.py`` reads the waveforms
 that a deck writes and prints the figures.
 
@@ -22,7 +22,7 @@ whole     en rises at 2 ns, 1 mV differential seed on the  f_mhz; div_ratio and 
 startup   en rises at 2 ns, 1 mV differential seed, 300 ns settle_ns (en to 90% of the final
                                                            buffer swing), ref_settle_ns (DAC
                                                            input at 90% of its drop),
-                                                           bias_settle_ns (vn at 90% of its
+                                                           bias_settle_ns (vq at 90% of its
                                                            final voltage), seed_left_mv (tank
                                                            difference at that moment),
                                                            growth_per_s (tank envelope from
@@ -31,9 +31,15 @@ band      en high, tank kicked by 0.3 V, 40 ns             f_mhz
 pair      as band, four transients through alterparam:     span_pct of the narrower band,
           codes band and band + 1 at vctrl 0 and vdd       overlap_pct over the lower band
 buffer    as band                                          swing_mv (differential peak), f_mhz
-bias      reference and band_dac with 2 pF of mirror       settle_ns of the reference from
-          gates, en rising from the zero-current state     zero current, dac_settle_ns,
-                                                           unit current and power
+bias      reference, band_dac and bias_filter with hold    settle_ns of the reference from
+          low and 3.3 pF of consumer gates on vq, en       zero current, dac_settle_ns,
+          rising from the zero-current state, 600 ns       unit current and power
+bias      reference, band_dac and bias_filter with hold    qualify_us (en to the bypass
+_filter   high and the consumer gates on vq, en high       opening), release_ns (en falling
+          from 20 ns to 12 us, a 2 uA test current         to the bypass closing), ron_ohm,
+          through the bypass and a 2 uA, 20 ns pulse       hold_step_uv (vq step as the
+          into Cf                                          bypass opens), cf_pf, rf_kohm,
+                                                           corner_khz of Rf and Cf, vq_v
 loop      buffer with its rated load, loop broken for AC   pm_deg, ugf_mhz, dc_loop_gain
           only by voltage and current injection
 noise     .noise and AC of the tank at the operating       pn_1mhz_dbc, the power sum of

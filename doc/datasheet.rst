@@ -39,6 +39,10 @@ Port        Direction      Description
 vdd, vss    supply         1.62 V to 1.98 V
 en          input, CMOS    Enable, active high. Low turns the reference, DAC, tail,
                            buffers and divider off and holds div low.
+hold        input, CMOS    Quiet bias, active high. High puts the bias filter in, but only
+                           once en has been high for at least 1 us, and en low takes it out
+                           at once. Tie it to the search's done, and change code only with
+                           hold low.
 code[3:0]   input, CMOS    Band code, code[0] is the LSB. A higher code gives a higher
                            frequency.
 vctrl       input, analog  Fine tuning. You must settle vctrl at vdd/2 before you assert the
@@ -106,7 +110,11 @@ reference        Beta-multiplier reference with res_high_po, start-up and enable
                  and 62.5 uA at ff_cold (bias bench, schematic).
 band_dac         Elementary pfets of 1/1 um: a diode of 8, a base of 5 and binary units
                  of 3, 6, 12 and 24, so x = 3/5, into a diode of four consumer units on
-                 vn, with a fast-charge path for the mirror gates.
+                 vn, with a fast-charge path for the mirror gates and Cf.
+bias_filter      Rf of res_high_po (about 320 kohm) from vn to vq, Cf of 16 lvt nfet
+                 gates (1920 um2, about 13.6 pF) on vq, and a transmission-gate bypass
+                 across Rf that opens only when hold is high and a timer has seen en high
+                 for at least 1.6 us. The core takes its bias from vq.
 buffer           MIM-coupled inverter (lvt pull-down) with 37 kohm res_high_po feedback
                  and an en footer.
 divider          Self-biased squaring driver, two inverters and three TSPC stages, with

@@ -145,12 +145,12 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l86 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {four consumer units compare vn, matched to the diode} 460 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 450 0 0 {name=MN3 L=0.5 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 450 0 0 {name=MN3 L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 420 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 450 0 0 {name=l90 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 380 450 0 0 {name=l90 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 420 480 0 1 {name=l91 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {lvt follower keeps drive at ss cold} 460 430 0 0 0.2 0.2 {}
+T {lvt follower, 10 um wide to charge Cf through the bypass in time} 460 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l93 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l94 sig_type=std_logic lab=en_n}
@@ -181,3 +181,27 @@ C {devices/lab_pin.sym} 1180 720 0 0 {name=l110 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1220 750 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 720 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {minimum pull-down} 1260 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MP19 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l114 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l115 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {first inverter squares up the sense node} 1660 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 690 0 1 {name=l117 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 1580 720 0 0 {name=l118 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1620 750 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 720 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {minimum pull-down} 1660 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MP20 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l122 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l123 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {second inverter drives the follower gate to vdd} 2060 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 720 0 0 {name=MN12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 690 0 1 {name=l125 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} 1980 720 0 0 {name=l126 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 2020 750 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 720 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {minimum pull-down} 2060 700 0 0 0.2 0.2 {}

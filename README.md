@@ -83,9 +83,9 @@ reference, band DAC, buffers and divider as schematics and 10 fF of wire on each
 | Detailed-route and antenna violations | 0 | 0 and 0 | | routed layout |
 
 The phase-noise estimate is set by the bias: at code 4 the tank and pair give -100.9 dBc/Hz and
-the bias on vn -81.2 dBc/Hz, so the stretch row is missed (design note on bias noise). The
-quiet-bias hold mode that would filter the bias once the band is chosen is not built yet. The
-sign-off table prints "on the schematic" for the macro rows because four of the macro's blocks
+the bias on vn -81.2 dBc/Hz, so the stretch row is missed (design note on bias noise). These
+figures were taken before the quiet-bias hold mode was built, which filters the bias once the
+band is chosen (design note on quiet bias). The sign-off table prints "on the schematic" for the macro rows because four of the macro's blocks
 are schematics; the run's notes show the core extracted. What is still missed, and why, is in
 `signoff/pending`, which `make test` prints. The budgets behind the design are in
 `doc/design_plan.rst`, the frequency plan of the first release in `doc/frequency_plan.rst`, the
