@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1620 570 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l114 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l115 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {first inverter squares up the sense node} 1660 580 0 0 0.2 0.2 {}
+T {minimum pull-up, the first inverter squares up the sense node} 1660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 690 0 1 {name=l117 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 1580 720 0 0 {name=l118 sig_type=std_logic lab=sense}
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l122 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l123 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {second inverter drives the follower gate to vdd} 2060 580 0 0 0.2 0.2 {}
+T {minimum pull-up, the second inverter takes the follower gate to vdd} 2060 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 720 0 0 {name=MN12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 690 0 1 {name=l125 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 1980 720 0 0 {name=l126 sig_type=std_logic lab=sense_n}
