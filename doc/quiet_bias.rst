@@ -106,7 +106,10 @@ code 15, vctrl = 0, hold high    42.8    57.7    83.1    33.7
 ================================ ======= ======= ======= =======
 
 The growth rate at ss_cold, code 0, is 1.9e8 /s (the startup_growth row asks for at least
-1e8 /s). The bias bench, which now loads vn with the filter (hold low) and 3.3 pF of consumer
+1e8 /s). Over the 20 mismatch samples at ss_cold, code 0, start-up takes 74.1 ns to 93.8 ns
+(``signoff sim signoff/plavix.toml startup --corner ss_cold --at code=0 --at vctrl_frac=0
+--samples 20``), and 6 of the 20 samples give no growth rate, as in the pending
+startup_growth_mismatch row. The bias bench, which now loads vn with the filter (hold low) and 3.3 pF of consumer
 gates on vq, takes the unit current within 10% of its final value in 112.0 ns at ss_hot and
 123.7 ns at ss_cold at code 0, and in 119.8 ns and 169.1 ns at code 15 (``signoff sim
 signoff/plavix.toml bias --corner tt,ss_hot,ss_cold,ff_cold --at code=0,15``). At code 15
