@@ -1,7 +1,7 @@
 Plavix phase noise, Leeson estimate from .noise
 .include ../spice/plavix.spice
 .param vdd=1.8 code=4 vctrl_frac=0.5
-.param en_start=1 en_ns=0 en_off_ns=1e9
+.param en_start=1 en_ns=0 en_off_ns=1e9 hold=1
 .include drive.inc
 
 * Differential test current across the tank, from tp through the source into tn
@@ -9,10 +9,10 @@ Plavix phase noise, Leeson estimate from .noise
 iprobe xdut.tp xdut.tn dc 0 ac 1 pulse(0 1m 0.2n 0.1n 0.1n 1n 1)
 
 * Add DC steps into vq and vctrl for the frequency slopes
-* Both are zero except in their own transient. The bias step is about 1.5% of the DAC output near
-* 900 MHz at tt, and the tuning step lifts vctrl by 1% of vdd through the 1 kohm drive. The slopes
-* divide by the node shifts that the steps make, so a step need only be small.
-.param bias_step=0.6u tune_step={0.01*vdd/1k}
+* Both are zero except in their own transient. With hold high vq sits behind Rf, so the bias step
+* is 3 nA (about 1 mV on vq, 0.6 uA with hold low). The tuning step lifts vctrl by 1% of vdd
+* through the 1 kohm drive. The slopes divide by the node shifts that the steps make.
+.param bias_step={hold > 0.5 ? 3n : 0.6u} tune_step={0.01*vdd/1k}
 .csparam bias_step={bias_step}
 .csparam tune_step={tune_step}
 ibias_step 0 xdut.vq dc 0
@@ -62,11 +62,10 @@ hunit_mt unit_mt_noise 0 vunit_mt 1
 hunit_mb_p unit_mb_p_noise 0 vunit_mb_p 1
 hunit_mb_n unit_mb_n_noise 0 vunit_mb_n 1
 
-* Bias filter of the hold mode, for the estimate of the filtered upstream term
-* filter_estimate = 1 while vq is linked straight to vn. Set it to 0 once the filter is in the
-* netlist, because the vq density then holds the filter itself. With hold high vq then sits behind
-* Rf, so bias_step must shrink by about Rf over the diode's 1/gm to keep the shift of vq near 1 mV.
-.param filter_estimate=1 filter_r=320k filter_c=12p
+* Estimate of the filtered upstream term from a run with hold low
+* filter_estimate = 1 adds the term that Rf and Cf would leave of the vq density, for a run with
+* hold=0. With hold high (the default) the vq density already holds the filter itself.
+.param filter_estimate=0 filter_r=330k filter_c=13.8p
 .csparam filter_estimate={filter_estimate}
 .csparam filter_r={filter_r}
 .csparam filter_c={filter_c}

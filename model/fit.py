@@ -78,7 +78,7 @@ def deck(header, netlist, runs, indices):
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'spice', 'plavix.spice')}",
-        ".param code=0 vctrl_frac=0.5",
+        ".param code=0 vctrl_frac=0.5 hold=0",
         ".param en_start=1 en_ns=0 en_off_ns=1e9",
         f".include {os.path.join(ROOT, 'benches', 'drive.inc')}",
         "",
