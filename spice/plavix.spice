@@ -7,10 +7,6 @@ xref vdd vss en iref reference
 xdac vdd vss en code0 code1 code2 code3 iref vn band_dac
 xfilter vdd vss en hold iref vn vq bias_filter
 
-* Link the DAC output to the core's bias vq
-* The bias filter between vn and vq replaces this source when it is merged.
-vq_link vn vq 0
-
 * Oscillator
 xcore vdd vss tp tn vq vres vctrl en core
 

@@ -7,8 +7,9 @@ nfet 4/0.5 into each x node), the tail MT (24 units under the pair) and the repl
 the noise bench now counts each group apart, with its own drain-current noise and its own
 frequency slope, beside the tank and pair, the upstream bias on vq, both varactor gate
 networks and vctrl. The bench section of the benches guide gives the method. The core's bias
-input is now the net vq, which a 0 V source links to the DAC output vn until the bias filter
-of the hold mode is in the top netlist.
+input is the net vq behind the bias filter. The table below was taken before the filter was in
+the top netlist, with vq tied straight to the DAC output vn, so its upstream part is that of hold
+low and the filtered part is an estimate. The figures with the filter in are in the datasheet.
 
 At code 4, tt, vctrl = vdd/2 the parts at 1 MHz are:
 
