@@ -158,7 +158,7 @@ em-currents: setup netlists layout core-netlist
 
 # FM sidebands of a tone on vq against the noise bench's slope, outside CI
 tone-check: setup netlists layout core-netlist
-	signoff sim benches/datasheet.toml noise --corner tt --samples 0 -j 1 --at code=4 --out build/tone/noise
+	signoff sim benches/datasheet.toml noise --corner tt --samples 0 -j 1 --out build/tone/noise
 	signoff sim benches/datasheet.toml tone --corner tt --samples 0 -j 1 --out build/tone/tone
 	$(PYTHON) benches/tone.py build/tone/noise/spec/noise/tt/post.log df_dvq_mhz_per_v build/tone/tone/spec/tone/tt \
 	  | tee build/tone/result.txt

@@ -90,6 +90,34 @@ with range_error set. A target outside the band plan gives code 0 or 15 with ran
 At ss_cold the count at code 15 with vctrl at vdd/2 corresponds to about 1086 MHz, so a target
 above it gives code 15 with range_error set, although code 15 reaches 1200 MHz at vctrl = vdd.
 
+Quiet-bias hold mode
+--------------------
+
+The bias that sets the active inductors also sets the frequency, so its noise near the carrier
+becomes phase noise. With hold high, a low-pass filter (Rf = 330 kohm of res_high_po, Cf =
+13.8 pF of lvt nfet gate, corner 35 kHz at tt) sits between the band DAC and the core, and the
+bias noise on vq at 1 MHz falls from 33.6 nV/rtHz to 2.6 nV/rtHz (noise bench, code 4, tt,
+extracted core). With hold low a transmission gate bypasses Rf, so the bias
+follows a code change within the search's settle time.
+
+Use the mode in this order:
+
+1. Raise en with hold low, or with hold tied to the search's done. The macro keeps the filter
+   bypassed for at least 1 us after en rises, whatever hold is, so start-up is the same in both
+   cases (project row startup_hold).
+2. Run the band search with hold low. done falls at start and rises 16 reference cycles after
+   the last code write, so hold can follow done directly.
+3. Raise hold, or let done raise it. Cf holds the bias of the chosen code. The switch's charge
+   moves vq by at most 94 uV (bias_filter bench, every corner), which is under 0.05% of f.
+4. Change code only with hold low. A code change with hold high settles with the Rf Cf time
+   constant of about 4.6 us, so the frequency needs about 25 us to reach the new band.
+
+With en low the filter is bypassed and vq is pulled to vss with vn, so every enable starts from
+the same state. When en falls, the filter comes out within a few nanoseconds.
+
+The qualification timer is a small copy of the reference current charging a MOS capacitor. It
+stops drawing once its node reaches vdd, and it draws nothing with en low. The phase-noise table below is taken with hold high.
+
 Blocks
 ------
 
@@ -233,8 +261,8 @@ band current follows the code through a first-order lag of Rf Cf (parameter FILT
 3.8 us by default), applied to I itself at every evaluation. Otherwise it follows the code at
 once. The logic testbench ties hold to done.
 
-The model bench fits the parameters by least squares at each corner from 26 transistor runs of
-the macro, among them codes 0 and 15 at vctrl = 0 and vdd at the two other supplies of the
+The model bench fits the parameters by least squares at each corner from 30 transistor runs of
+the macro, among them codes 0, 5 and 15 at vctrl = 0 and vdd at the two other supplies of the
 1.62 V to 1.98 V range, and compares it with 34 runs that the fit did not use: the middle of
 every other code, the band edges of codes 1, 7, 8 and 14, code 7 at vdd/4 and 3 vdd/4, and codes
 3 and 11 at vctrl = 0, vdd/2 and vdd at the other two supplies (benches, model). The

@@ -177,7 +177,7 @@ Power
      - bias bench at tt, code 15, schematic
    * - Reference, band DAC and bias filter (second release)
      - 1 mW
-     - 0.98 mW without the filter, which is not built
+     - BIASPOWER
      - bias bench at tt, code 15, schematic
    * - Total
      - 15 mW, against the specification's 20 mW
@@ -207,22 +207,31 @@ through its own frequency sensitivity (ngspice has no periodic noise analysis). 
      - at most -91 dBc/Hz
      - -81.2 dBc/Hz, missed
      - sign-off run, noise bench, extracted core
-   * - Upstream bias through the quiet-bias filter
+   * - Upstream bias through the quiet-bias filter, hold high
      - at most -99 dBc/Hz
-     - -101.3 dBc/Hz estimated from the vq density, the filter is not built
-     - noise bench, extracted core
+     - -103.3 dBc/Hz (2.62 nV/rtHz on vq at 1 MHz against 33.6 nV/rtHz with hold low)
+     - noise bench, extracted core, ``build/sim/noise_hold``
    * - The core's own bias devices (MX, the tail, the replica sinks)
      - at most -95 dBc/Hz
-     - -91.0 dBc/Hz, missed (three attempts, design note on the core bias devices)
+     - -91.0 dBc/Hz, missed after three recorded attempts (design note 'Core bias devices in
+       the phase noise')
      - noise bench, extracted core
-   * - Total with the quiet bias
+   * - Total with hold high (project row phase_noise_hold)
      - at most -90 dBc/Hz, aim -95 dBc/Hz
-     - -90.2 dBc/Hz with the filter estimated, the filter is not built
-     - noise bench, extracted core
+     - -90.3 dBc/Hz, the two MX groups set it
+     - noise bench, extracted core, ``build/sim/noise_hold``
    * - Quiet-bias filter
      - corner at most 50 kHz, Cf at least 12 pF of nfet gate
-     - not built
-     -
+     - 39.6 kHz worst (ff_cold), Cf 13.55 pF worst (ss_hot), Rf 0.35/328 um
+     - bias_filter bench, schematic, project rows filter_corner and filter_capacitance
+   * - Qualification of hold by en
+     - filter in at least 1 us after en rises, out at once when en falls
+     - 1.61 us shortest (ff_hot), out within 0.13 ns
+     - bias_filter bench, schematic, project rows hold_qualify and hold_release
+   * - Step of vq when hold rises
+     - at most 122 uV (0.05% of f)
+     - 94 uV worst (ff_hot)
+     - bias_filter bench, schematic
 
 Layout
 ------

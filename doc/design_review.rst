@@ -226,8 +226,8 @@ Cases from the review of the first release
 The first release met every row of the specification with the core drawn. Its review, by
 simulation and reading, found DR20 to DR26, and the revised plan for the second release was read
 once more by calculation only, which found DR27 to DR31. The quiet-bias cases (DR22, DR25, DR27
-and DR28) are answered by the hold mode, which is not built yet; the last column names the runs
-that must show them once it is.
+and DR28) are answered by the hold mode and the model's supply terms, and the last column names
+the runs that show them.
 
 .. list-table::
    :header-rows: 1
@@ -264,8 +264,13 @@ that must show them once it is.
      - the stretch figure reads too good
      - A bias filter with a hold input, and an estimate that counts each core bias device with
        its own sensitivity, the varactor bias networks and vctrl.
-     - Not built. To be shown by the noise bench with hold high printing every part, a project
-       row of at most -90 dBc/Hz at code 4, tt, and a tone check of the FM part within 1 dB.
+     - Noise bench with hold high (code 4, tt, extracted core) printing every part: tank and
+       pair -100.8, upstream bias on vq -103.3, MX -94.3 and -94.4, tail -102.8, replica sinks
+       -114.1 and -113.8, varactor gates -114.4 and -114.4, vctrl -119.1, total -90.3 dBc/Hz
+       (project row phase_noise_hold, at most -90). The core part misses its -95 dBc/Hz budget
+       after three recorded attempts (design note 'Core bias devices in the phase noise').
+       Tone check (``make tone-check``, outside CI, extracted core): a 106 uV tone at 5 MHz on vq
+       gives sidebands of -28.04 dBc against -28.12 dBc from K = 3697 MHz/V, 0.08 dB apart.
    * - DR23
      - With en low the macro drew 372.5 uA at tt, because the divider's squaring drivers rest
        at their trip point and the varactor bias dividers have no switch.
@@ -302,8 +307,10 @@ that must show them once it is.
        while en is low, and the tank starts after about 5 us.
      - blocks the start-up rows in the connection that the plan prescribes
      - hold qualified inside the macro by en high for at least 1 us.
-     - Not built. To be shown by a project row running the start-up bench with hold tied high at
-       codes 0 and 15.
+     - Project row startup_hold (start-up bench with hold tied high, codes 0 and 15, vctrl = 0,
+       every corner): 83.1 ns worst at ss_cold in the design run, against 81.3 ns with hold low.
+       The bias_filter bench holds the qualification with project rows hold_qualify (at least
+       1 us, 1.61 us shortest at ff_hot) and hold_release.
    * - DR28
      - The search writes its last code on the edge that raises done, so a filter on done would
        hold the upper code's bias.
@@ -311,8 +318,8 @@ that must show them once it is.
      - 16 cycles of settling after the last code write before done, and a lag of Rf Cf on the
        band current in the model while hold is high.
      - Logic bench (Icarus, RTL and model): code steady for 16 cycles before every done and
-       while done is high, and code steps on the model with hold high and low. The bias filter
-       itself is not built.
+       while done is high, and code steps on the model with hold high and low (63% of the step
+       after one Rf Cf within 5 points).
    * - DR29
      - Writing the top's lever as a smaller droop of the reference at ss_cold also changes its
        temperature slope, which lifts ff_cold by the same factor and breaks f_bottom.

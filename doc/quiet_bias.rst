@@ -125,8 +125,10 @@ A .noise run of the macro at its operating point (the noise bench's set-up, with
 on vq) at code 4, tt, gives 2.62 nV/rtHz on vq at 1 MHz with hold high against 33.6 nV/rtHz
 with hold low, and 31.2 against 69.6 nV/rtHz at 100 kHz. At 1 MHz this is in line with the
 thermal noise of Rf on Cf and the consumers plus the DAC's noise times the corner over the
-offset, so res_high_po makes its noise here. The noise bench must confirm what this does to
-the phase-noise estimate.
+offset, so res_high_po makes its noise here. In the noise bench with hold high (code 4, tt, extracted
+core, ``signoff sim signoff/plavix.toml noise --corner tt``) the upstream part is -103.3 dBc/Hz
+against -81.0 dBc/Hz with hold low, and the total is -90.3 dBc/Hz, set by the core's own MX
+groups.
 
 Attempts
 --------

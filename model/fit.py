@@ -58,9 +58,9 @@ def points(vdd):
     # Quarter points fix the width of the varactor's transition, which the ends and middle leave free
     fit += [("fit", code, frac, vdd) for code in (0, 15) for frac in (0.25, 0.75)]
 
-    # Band edges of the range and the middle code at the other supplies set the supply terms
+    # Band edges of codes 0, 5 and 15 and the middle of code 7 at the other supplies set the supply terms
     for supply in other_supplies(vdd):
-        fit += [("fit", code, frac, supply) for code in (0, 15) for frac in (0.0, 1.0)]
+        fit += [("fit", code, frac, supply) for code in (0, 5, 15) for frac in (0.0, 1.0)]
         fit += [("fit", 7, 0.5, supply)]
 
     mid = [("mid", code, 0.5, vdd) for code in range(16) if code not in FIT_CODES]

@@ -38,7 +38,7 @@ def write_sine(path, frequency, amplitude, growth=0.0, stop_ns=40.0):
 def test_points_hold_the_fit_and_held_out_sets():
     runs = fit.points(1.8)
     kinds = [run[0] for run in runs]
-    assert kinds.count("fit") == 26
+    assert kinds.count("fit") == 30
     assert kinds.count("mid") == 12
     assert kinds.count("edge") == 8
     assert kinds.count("quarter") == 2
@@ -55,7 +55,7 @@ def test_supply_points_span_the_range_at_every_corner():
         assert {round(run[3], 2) for run in runs if run[0] == "fit"} == {1.62, 1.8, 1.98}
         assert {round(run[3], 2) for run in runs if run[0] == "supply"} == {1.62, 1.8, 1.98} - {vdd}
         edges = {(run[1], run[2]) for run in runs if run[0] == "fit" and abs(run[3] - vdd) > 0.01}
-        assert {(0, 0.0), (0, 1.0), (15, 0.0), (15, 1.0)} <= edges
+        assert {(0, 0.0), (0, 1.0), (5, 0.0), (5, 1.0), (15, 0.0), (15, 1.0)} <= edges
 
 
 # Equations

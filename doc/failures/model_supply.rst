@@ -11,8 +11,8 @@ Fixed in the model and the fit bench:
 
 - The midpoint is v0 + km (vdd - 1.8 V) and the varactor's share of the tank is multiplied by
   1 + kd (vdd - 1.8 V).
-- The fit takes codes 0 and 15 at vctrl = 0 and vdd, and code 7 at vdd/2, at both supplies of
-  the range that differ from the corner's own (1.62 V, 1.8 V and 1.98 V in all). The code 7
+- The fit takes codes 0, 5 and 15 at vctrl = 0 and vdd, and code 7 at vdd/2, at both supplies
+  of the range that differ from the corner's own (1.62 V, 1.8 V and 1.98 V in all). The code 7
   points 0.09 V either side are gone.
 - A held-out supply set (codes 3 and 11 at vctrl = 0, vdd/2 and vdd, at the same two supplies)
   is printed apart as agree_supply_error_pct and counts in agree_error_pct.
@@ -24,5 +24,12 @@ transistors tune less at codes 3 to 5 than at codes 0 and 15 (the span ratio f(v
 1.275 at code 3 and 1.32 to 1.35 at codes 0, 11 and 15, ss_cold, 1.98 V), which no share
 linear in I can follow. A share quadratic in ln I (m0 + m1 ln I + m2 (ln I)^2), refitted on the
 same transistor points, gave 2.35% at tt, 2.88% at ss_cold and 1.40% at ff_cold, and 1.79% in
-its own run at ss_hot. ss_cold keeps the least margin. The model bench now runs 60 points a
-corner in five ngspice processes, 20 more than before.
+its own run at ss_hot. In the first sign-off run with the bias filter in the macro the same
+form missed at ss_cold, 3.22% at code 3, vctrl = vdd, 1.98 V (``signoff run
+signoff/plavix.toml``). The fit then had the band edges of codes 0 and 15 only at the other
+supplies, so the share's dip near code 3 was fixed at the corner's own supply alone. Code 5 at
+vctrl = 0 and vdd at both other supplies joined the fit, and at ss_cold the held-out supply set
+fell to 1.59% and the worst held-out point to 1.68% (model bench, ``signoff sim
+signoff/plavix.toml model --corner ss_cold``, extracted core). A supply slope of the share that
+grows with ln I, tried on the same points, changed nothing (1.69%). The model bench now runs 64
+points a corner in five ngspice processes, 24 more than before.

@@ -128,6 +128,7 @@ These targets are not part of CI:
 | `make datasheet-plots` | the datasheet's curves from those runs (matplotlib) |
 | `make datasheet-tables` | the datasheet's figure and model tables from the last `make test` |
 | `make em-currents` | bias and whole benches at ff, 1.98 V, 85 C, res low, for the electromigration table |
+| `make tone-check` | a 5 MHz tone on vq with hold high, its FM sidebands against the noise bench's slope |
 
 `benches/mismatch_split.py` reruns one mismatch sample with the mismatch drawn in one block at a
 time, which is how the mismatch design note was made.
