@@ -28,7 +28,7 @@ RUN_NS = 40
 STEP_PS = 20
 VS_RANGE = (0.1, 1.0)
 # ngspice processes a corner, one thread each
-PROCESSES = 5
+PROCESSES = 8
 NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs", "km", "kd", "m2")
 
 

@@ -32,4 +32,4 @@ vctrl = 0 and vdd at both other supplies joined the fit, and at ss_cold the held
 fell to 1.59% and the worst held-out point to 1.68% (model bench, ``signoff sim
 signoff/plavix.toml model --corner ss_cold``, extracted core). A supply slope of the share that
 grows with ln I, tried on the same points, changed nothing (1.69%). The model bench now runs 64
-points a corner in five ngspice processes, 24 more than before.
+points a corner in eight ngspice processes, 24 more than before.
