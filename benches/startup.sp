@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "startup: 300 ns from enable at 2 ns"
-tran 10p 300n
+tran 20p 300n
 wrdata startup.txt v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.vn) v(xdut.vq) v(xdut.iref)
 .endc
 .end

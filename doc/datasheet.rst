@@ -197,26 +197,33 @@ Phase noise
 The phase noise is a Leeson estimate from .noise of the tank and pair, with the upstream bias
 on vq, each of the core's own bias groups (MX on each side, the tail MT and the replica sinks
 MB), both varactor gate networks and vctrl added as powers, at a 1 MHz offset, tt,
-vctrl = vdd/2 (noise bench, extracted core). ngspice has no periodic noise analysis, so every
-part is a quasi-static estimate. The benches guide gives the method. P is the macro's supply
-power in the same bench. FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW), and FOM_T adds
-20 log10(TR / 10%) with the specification's tuning range TR of 600 MHz to 1200 MHz, which is
-66.7% of its centre.
+vctrl = vdd/2 and hold high (noise bench, extracted core). ngspice has no periodic noise
+analysis, so every part is a quasi-static estimate. The benches guide gives the method. P is the
+macro's supply power in the same bench. FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW),
+and FOM_T adds 20 log10(TR / 10%) with the specification's tuning range TR of 600 MHz to
+1200 MHz, which is 66.7% of its centre.
 
-===== ========= ======= ========= ========= ======= ======== ======= ======= ====== =======
-Code  f0 (MHz)  Tank    Upstream  Core      Varac.  vctrl    Total   P (mW)  FOM    FOM_T
-                        (vq)      bias      gates
-===== ========= ======= ========= ========= ======= ======== ======= ======= ====== =======
-4     886.9     -100.9  -81.2     -91.0     -111.2  -119.0   -80.7   5.70    132.1  148.6
-===== ========= ======= ========= ========= ======= ======== ======= ======= ====== =======
+===== ======== ====== ======== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Code  f0 (MHz) Tank   Upstream MX     MT     MB     Varac. vctrl  Total  P (mW) FOM    FOM_T
+                      (vq)     (both) (tail) (both) gates
+===== ======== ====== ======== ====== ====== ====== ====== ====== ====== ====== ====== ======
+0     538.5    -96.3  -103.2   -91.3  -102.1 -125.7 -112.8 -120.3 -89.6  3.44   138.9  155.4
+4     884.6    -100.8 -103.3   -91.3  -102.8 -110.9 -111.4 -119.1 -90.3  5.68   141.7  158.2
+7     1043.7   -101.4 -104.4   -92.1  -103.3 -110.9 -110.3 -118.2 -91.0  7.42   142.7  159.1
+15    1288.5   -102.1 -106.4   -94.1  -104.8 -110.0 -109.6 -117.6 -92.7  11.62  144.3  160.7
+===== ======== ====== ======== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
-Phase noise parts and total in dBc/Hz at 1 MHz. Run:
-``signoff sim signoff/plavix.toml noise --corner tt --samples 0 -j 1 --out build/sim/noise_tt``.
-With hold high, the bias filter (320 kohm and 12 pF) would bring the upstream part to an
-estimated -101.3 dBc/Hz and the total to -90.2 dBc/Hz. ``make datasheet-runs`` runs the same
-bench at codes 0, 7 and 15, and those rows are not in this revision. The upstream part sets
-the total, so the specification's stretch row (at most -85 dBc/Hz) is missed. The design notes
-on bias noise and on the core bias devices record the attempts.
+Parts and total in dBc/Hz at 1 MHz. Runs: ``signoff sim benches/datasheet.toml noise --corner
+tt --samples 0 -j 3 --at code=0,7,15`` (part of ``make datasheet-runs``) and, for code 4, the
+sign-off noise bench (project row phase_noise_hold, at most -90 dBc/Hz). The MX sinks on both
+sides set the total at every code. With hold low the upstream part at code 4 is -81.0 dBc/Hz
+and sets the total instead. The design note 'Core bias devices in the phase noise' records the
+attempts to lower the MX part.
+
+The FM part is checked once with a tone (``make tone-check``, extracted core). A 5 MHz tone of
+106 uV on vq, with hold high at code 4, gives sidebands of -28.04 dBc on outp - outn, and
+narrowband FM with the noise bench's K of 3697 MHz/V predicts -28.12 dBc, 0.08 dB away. The
+peak deviation read from the zero crossings is 3.72 MHz/V of tone.
 
 Supply current with en low
 --------------------------

@@ -98,14 +98,18 @@ The 200 ns from enable are split between the bias and the growth of the oscillat
      - Target
      - Reached
      - Run
-   * - Reference and band DAC settled after en
-     - at most 60 ns (40 ns reference, 20 ns DAC and mirrors)
-     - 51.5 ns worst (ss_cold, code 0), reference 40.0 ns (ss_hot)
-     - bias bench, schematic
+   * - Reference and band DAC settled after en, with Cf on vq behind the bypass
+     - at most 100 ns (40 ns reference, the rest the DAC charging Cf and the consumers)
+     - 169.1 ns at ss_cold and 119.8 ns at ss_hot at code 15, missed (pending dac_settle_budget); 71.8 ns at tt, reference 40.2 ns (ss_hot)
+     - sign-off run, bias bench, schematic
+   * - Start-up with Cf on vq, every corner, hold low or tied high
+     - 100 to 130 ns, inside the 200 ns rows
+     - 93.8 ns worst (ss_cold, code 0, 20 samples), 83.1 ns with hold tied high (ss_cold, code 15, vctrl = 0)
+     - sign-off run, startup bench, extracted core
    * - Growth rate at code 0, vctrl = 0, ss_cold (project rows startup_growth and
        startup_growth_mismatch)
      - at least 1e8 /s, that is G of at least 1 + 2 Q (1e8) / w
-     - 4.6e8 /s nominal; 8 of the 20 samples give no figure (pending)
+     - 1.9e8 /s nominal; 6 of the 20 samples give no figure (pending)
      - sign-off run, startup bench, extracted core
 
 Tank and headroom
@@ -177,7 +181,7 @@ Power
      - bias bench at tt, code 15, schematic
    * - Reference, band DAC and bias filter (second release)
      - 1 mW
-     - BIASPOWER
+     - 0.98 mW (the filter draws no static current)
      - bias bench at tt, code 15, schematic
    * - Total
      - 15 mW, against the specification's 20 mW
@@ -266,16 +270,16 @@ Verification
      - Run
    * - CI on a fresh clone, 8 cores
      - under 30 minutes
-     - 25.9 minutes (1553 s) in the closing CI run on a fresh clone, 23.4 minutes of it the macro configuration's spec phase
+     - CIWALL
      - closing CI run
    * - Longest single process
      - under 10 minutes
-     - 6.2 minutes (one corner of the model bench, four processes)
-     - closing CI run
+     - 9.7 minutes (one corner of the model bench, eight processes) in the timed sign-off run
+     - timed sign-off run
    * - Fault phase of the macro's sign-off
      - about 2 minutes
-     - 93 s in the closing CI run
-     - closing CI run
+     - 93 s in the timed sign-off run
+     - timed sign-off run
 
 Band search
 -----------
@@ -290,36 +294,45 @@ Band search
      - Run
    * - Counter clock at the top of every corner's range
      - 312.5 MHz with a 5% derate at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95
-     - setup 0.513 ns, hold 0.179 ns
+     - setup 0.456 ns, hold 0.168 ns
      - flow bench, routed layout
    * - Settling after each code change, window
      - 16 cycles of clk, 512-cycle window (0.056% a count at 900 MHz)
      - as built
      - logic bench
+   * - Settling after the last code write before done, so that done can drive hold
+     - 16 cycles of clk, code steady while done is high
+     - as built, a search takes 3208 cycles; 63 rises of done and 2047 cycles with done high
+       checked, none broken
+     - logic bench
 
-The CPU time of each bench in the timed sign-off run of ``signoff/plavix.toml`` is below. Each
-run's time is taken from its folder (from its deck to its last file), so it is wall time of a
-one-thread process on a loaded machine and reads high against an idle one. The model bench runs
-four ngspice processes a corner, so its CPU time is about four times its wall time.
+The time of each bench in the timed sign-off run of ``signoff/plavix.toml`` with the bias
+filter is below (``signoff run signoff/plavix.toml``, 8 cores, nothing else running: spec
+phase 1887 s, faults 93 s, 255 CPU-minutes). Each run's time is taken from its folder (from
+its deck to its last file), so it is the wall time of a one-thread process on a loaded machine
+and reads high against an idle one. The model bench runs eight ngspice processes a corner.
 
 ============ ====== ============== ======================================================
-Bench        Runs   Minutes        Added by the second release
+Bench        Runs   Minutes        Added by the quiet-bias release
 ============ ====== ============== ======================================================
-startup      28     71.7
-pair         28     31.2
-band         68     23.4           20 samples at ss_cold for f_top_cold_mismatch, about 7
-model        4      24.3 (wall)    points split over four processes, 6.2 minutes longest
-whole        7      18.0
-common_mode  4      10.4
-flow         1      5.8
-noise        1      4.2
-powerdown    1      0.8            row idle_current
-buffer       2      0.7
-logic        1      0.5
+startup      36     82             8 runs of startup_hold
+pair         28     44
+model        4      37 (wall)      64 points a corner in place of 40, 9.7 minutes longest
+band         68     24
+whole        7      19
+common_mode  4      18
+noise        1      7.9            every core bias group and the varactor gates
+flow         1      7.7
+logic        1      1.2
+bias         4      0.7            run of 600 ns in place of 220 ns
 divider      4      0.4
-bias         4      0.3
-loop         4      0.0
+powerdown    1      0.7
+bias_filter  4      0.1            rows hold_qualify, hold_release, filter_capacitance,
+                                   filter_corner
 ============ ====== ============== ======================================================
 
-The planted DAC fault reruns only the model bench at tt for the row model_agreement_tt, so the
-fault phase takes 86 s in place of 9.1 minutes.
+The spec phase is bound by CPU time (255 CPU-minutes over 8 cores is 32 minutes), so after
+this run the start-up bench's time step went from 10 ps to 20 ps. That halves its time (about
+1 minute a run against 2.3), and at ss_cold the start-up figures moved by at most 1.4 ns and the
+growth rate by 0.02%. The planted DAC fault reruns only the model bench at tt for the row
+model_agreement_tt.

@@ -294,9 +294,9 @@ the runs that show them.
      - Supply points at the band edges in the fit and in a held-out set, with the midpoint and
        depth following vdd.
      - Model bench at every corner (extracted core), with the held-out supply set printed apart
-       as agree_supply_error_pct: 2.35% at tt, 1.79% at ss_hot, 2.88% at ss_cold and 1.40% at
-       ff_cold in the design runs of the design note 'Model error across the supply range',
-       and the sign-off run's figures in the datasheet's table of specification figures.
+       as agree_supply_error_pct: 2.38% at tt, 1.97% at ss_hot, 1.59% at ss_cold and 1.73% at
+       ff_cold, and every held-out point within 2.38% (sign-off run of this release, design
+       note 'Model error across the supply range').
    * - DR26
      - CI took 39.3 minutes on 8 cores on a fresh clone.
      - costs the CI aim

@@ -4,26 +4,27 @@ Plavix is a compact wideband VCO hard macro on SKY130 for the local oscillator o
 transceiver. It covers 600 MHz to 1.2 GHz in 16 overlapping bands without a spiral inductor.
 The tank inductance comes from two feedback-resistor active inductors on an NMOS
 cross-coupled pair. A 4-bit band DAC sets their bias, and MIM-coupled varactors on vctrl tune
-within the band. Resistive-feedback inverters buffer the tank, and a TSPC divide-by-8 gives
-div for a band-search counter.
+within the band. Once the band is chosen, hold puts a low-pass filter into that bias, so that
+its noise no longer sets the phase noise. Resistive-feedback inverters buffer the tank, and a
+TSPC divide-by-8 gives div for a band-search counter.
 
 ```
             vdd
-     +-------+--------------------------------+
-     |       |                                |
- [reference]-+-> [band_dac] --vn-->   [active_inductor] x2   (vres: active-resistor gate)
-  en, start-up    code[3:0]                 |      |
-       ^             ^               tp  o--+      +--o  tn      [varactor] x2, MIM-coupled,
-       |             |                      |      |             well on vctrl
-       |             |                   [cross_pair + tail]  <-- tail bias vn
-       |             |                      |
-       |             |                     vss
+     +-------+------------------------------------------------------+
+     |       |                                                      |
+ [reference]-+-> [band_dac] -vn-> [bias_filter] -vq-> [active_inductor] x2   (vres: active-resistor gate)
+  en, start-up    code[3:0]        hold, en            |      |
+       ^             ^                          tp  o--+      +--o  tn   [varactor] x2, MIM-coupled,
+       |             |                                 |      |          well on vctrl
+       |             |                              [cross_pair + tail]  <-- tail bias vq
+       |             |                                 |
+       |             |                                vss
        |             |   tp -> [buffer] -> outp ---> [divider: driver + TSPC /2 /2 /2] -> div
        |             |   tn -> [buffer] -> outn ---> [dummy driver]                        |
        |             |                                                                     |
        |             +------ code[3:0] --- [plavix_search] <-------------------------------+
        |                                    clk (32 MHz), start, target[12:0]
-       en                                   -> busy, done, range_error
+       en                                   -> busy, done (drives hold), range_error
 
  Model: [plavix_vco_model] takes en, hold, code, vctrl and vdd and gives div, with its parameters
  fitted at each corner from transistor runs of the macro.
@@ -42,44 +43,50 @@ The figures are the worst over the sign-off corners (tt; ss at 1.62 V and -40 C 
 ff at 1.98 V and -40 C) and over the 20 mismatch samples where a row has them, from the timed
 sign-off run of `signoff/plavix.toml` and `signoff/core.toml` in the working tree of this
 release. "Extracted" means the core comes from its capacitance-only extraction, with the
-reference, band DAC, buffers and divider as schematics and 10 fF of wire on each tank node.
+reference, band DAC, bias filter, buffers and divider as schematics and 10 fF of wire on each
+tank node. The start-up bench ran at 10 ps steps in that run and runs at 20 ps since, which
+moved the start-up figures by at most 1.4 ns in a check at ss_cold.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Divide ratio, codes 0, 7 and 15, vctrl = vdd/2, tt | 7.98 to 8.02 | 8.000 | tt | extracted |
 | Divide ratio, code 15, vctrl = vdd | 7.98 to 8.02 | 8.000 | every corner | extracted |
-| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 54.1 ns | ss_hot | extracted |
-| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 44.7 ns | ss_cold | extracted |
-| Start-up, code 0, 20 samples | at most 200 ns | 52.0 ns | ss_cold | extracted |
-| Start-up growth rate, code 0, vctrl = 0 (project row) | at least 1e8 /s | 4.6e8 /s nominal; 8 of 20 samples give no figure, pending | ss_cold | extracted |
-| Code 15 at vctrl = vdd | at least 1200 MHz | 1229.4 MHz | ss_cold | extracted |
-| Code 0 at vctrl = 0 | at most 600 MHz | 559.6 MHz | ff_cold | extracted |
-| Code 15 at vctrl = vdd, 20 samples | at least 1200 MHz | 1229.3 MHz | ss_hot | extracted |
-| Code 15 at vctrl = vdd, 20 samples (project row) | at least 1200 MHz | 1216.1 MHz | ss_cold | extracted |
-| Code 0 at vctrl = 0, 20 samples | at most 600 MHz | 588.2 MHz | ff_cold | extracted |
-| Narrower band span, pairs 0-1 and 7-8 | at least 10% | 24.6% | ss_hot | extracted |
-| Overlap, pairs 0-1 and 7-8 | at least 20% | 21.2% | ss_hot, pair 0-1 | extracted |
-| Span and overlap, pair 7-8, 20 samples | 10% and 20% | 27.4% and 87.4% | tt | extracted |
-| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1363.5 mV | ss_cold | extracted |
+| Start-up to 90% of final swing, code 0, vctrl = 0 | at most 200 ns | 81.3 ns | ss_cold | extracted |
+| Start-up to 90% of final swing, code 15, vctrl = vdd | at most 200 ns | 65.0 ns | ss_cold | extracted |
+| Start-up with hold tied high, codes 0 and 15, vctrl = 0 (project row) | at most 200 ns | 83.1 ns | ss_cold | extracted |
+| Start-up, code 0, 20 samples | at most 200 ns | 93.8 ns | ss_cold | extracted |
+| Start-up growth rate, code 0, vctrl = 0 (project row) | at least 1e8 /s | 1.9e8 /s nominal; 6 of 20 samples give no figure, pending | ss_cold | extracted |
+| Code 15 at vctrl = vdd | at least 1200 MHz | 1236.2 MHz | ss_hot | extracted |
+| Code 0 at vctrl = 0 | at most 600 MHz | 562.7 MHz | ff_cold | extracted |
+| Code 15 at vctrl = vdd, 20 samples | at least 1200 MHz | 1210.9 MHz | ss_hot | extracted |
+| Code 15 at vctrl = vdd, 20 samples (project row) | at least 1200 MHz | 1210.7 MHz | ss_cold | extracted |
+| Code 0 at vctrl = 0, 20 samples | at most 600 MHz | 586.5 MHz | ff_cold | extracted |
+| Narrower band span, pairs 0-1 and 7-8 | at least 10% | 23.9% | ss_cold | extracted |
+| Overlap, pairs 0-1 and 7-8 | at least 20% | 21.0% | ss_hot, pair 0-1 | extracted |
+| Span and overlap, pair 7-8, 20 samples | 10% and 20% | 27.0% and 87.5% | tt | extracted |
+| Buffer differential peak, code 15, vctrl = vdd | at least 300 mV | 1341.1 mV | ss_cold | extracted |
 | Power, code 15, vctrl = vdd | at most 20 mW | 11.7 mW | tt | extracted |
-| Supply current 2 us after en falls (project row) | at most 1 uA | 7.6 nA | tt | extracted |
-| Reference start-up from zero current | at most 100 ns | 39.9 ns | ss_hot | schematic |
+| Supply current 2 us after en falls (project row) | at most 1 uA | 8.4 nA | tt | extracted |
+| Reference start-up from zero current | at most 100 ns | 40.2 ns | ss_hot | schematic |
+| Bias filter: hold in after en rises, out after en falls (project rows) | at least 1 us, at most 10 ns | 1.74 us and 0.13 ns | ss_hot, ss_cold | schematic |
+| Bias filter: Cf and Rf Cf corner (project rows) | at least 12 pF, at most 50 kHz | 13.55 pF and 39.6 kHz | ss_hot, ff_cold | schematic |
 | Buffer loop phase margin | at least 45 deg | 74.0 deg | ss_cold | schematic |
 | Divider at 2.5 GHz (project row) | 7.98 to 8.02 | 8.000 | every corner | schematic |
-| Tank common mode off the even harmonics, code 15 (project row) | at most -40 dB | -48.9 dB | ss_cold | extracted |
-| Phase noise at 1 MHz, code 4, Leeson estimate from .noise (stretch) | at most -85 dBc/Hz | -81.1 dBc/Hz, missed | tt | extracted |
+| Tank common mode off the even harmonics, code 15 (project row) | at most -40 dB | -43.4 dB | ss_cold | extracted |
+| Phase noise at 1 MHz, code 4, hold high, Leeson estimate from .noise, every part (stretch) | at most -85 dBc/Hz | -90.3 dBc/Hz | tt | extracted |
+| The same, project row phase_noise_hold | at most -90 dBc/Hz | -90.3 dBc/Hz | tt | extracted |
 | Core area (`signoff/core.toml`) | at most 20000 um2 | 11007 um2 | layout | drawn |
-| Model against transistors, 22 held-out points | at most 3% | 2.18% | ss_cold | model, fitted to extracted runs |
-| Model against transistors at tt (project row, the DAC fault's row) | at most 3% | 1.53% | tt | model, fitted to extracted runs |
-| Model band span, all 16 bands | at least 10% | 23.7% | ss_hot | model |
-| Model overlap, all 15 pairs | at least 20% | 26.7% | ss_hot | model |
-| 900 MHz from the nearer edge of the chosen band | at least 5% | 40.3% | ss_hot | model with the search in Icarus |
+| Model against transistors, 34 held-out points over 1.62 V to 1.98 V | at most 3% | 2.38% | tt | model, fitted to extracted runs |
+| Model against transistors at tt (project row, the DAC fault's row) | at most 3% | 2.38% | tt | model, fitted to extracted runs |
+| Model band span, all 16 bands | at least 10% | 22.8% | ss_cold | model |
+| Model overlap, all 15 pairs | at least 20% | 21.4% | ss_hot | model |
+| 900 MHz from the nearer edge of the chosen band | at least 5% | 39.4% | ff_cold | model with the search in Icarus |
 | Search targets 600 to 1200 MHz outside or within 5% of their band (project row) | 0 | 0 | every corner | model with the search in Icarus |
 | Logic testbench failures | 0 | 0 | Icarus | RTL and model |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | Unknown divided-clock flops after reset (project row) | 0 | 0 | Icarus | RTL |
-| Setup slack, 5% derate, counter at 312.5 MHz | at least 0 ns | 0.513 ns | ss_n40C_1v60 | routed layout |
-| Hold slack, 5% derate | at least 0 ns | 0.179 ns | ff_n40C_1v95 | routed layout |
+| Setup slack, 5% derate, counter at 312.5 MHz | at least 0 ns | 0.456 ns | ss_n40C_1v60 | routed layout |
+| Hold slack, 5% derate | at least 0 ns | 0.168 ns | ff_n40C_1v95 | routed layout |
 | Detailed-route and antenna violations | 0 | 0 and 0 | | routed layout |
 
 The phase-noise estimate with the quiet-bias hold mode is given below with every part (design notes on quiet bias and on the core bias devices). The sign-off table prints "on the schematic" for the macro rows because four of the macro's blocks
