@@ -207,10 +207,10 @@ through its own frequency sensitivity (ngspice has no periodic noise analysis). 
      - Target
      - Reached
      - Run
-   * - Bias term on vn, first release
+   * - Bias term on vn, first release (hold low)
      - at most -91 dBc/Hz
-     - -81.2 dBc/Hz, missed
-     - sign-off run, noise bench, extracted core
+     - -81.0 dBc/Hz with hold low, replaced by the filtered term below
+     - noise bench, extracted core
    * - Upstream bias through the quiet-bias filter, hold high
      - at most -99 dBc/Hz
      - -103.3 dBc/Hz (2.62 nV/rtHz on vq at 1 MHz against 33.6 nV/rtHz with hold low)

@@ -82,3 +82,9 @@ time of 16 reference cycles (500 ns) to about 0.1 mV, which puts its pole above 
 does nothing at a 1 MHz offset. Larger diode units need a DAC current that grows with their
 area, and the reference and DAC already take 0.93 mW against the 0.5 mW budget (design note
 'Reference and DAC power').
+
+Fixed by the quiet-bias hold mode (design note 'Quiet bias'). Once the code stands, the filter
+goes in and the bias on vq falls to 2.6 nV/rtHz at 1 MHz, so the upstream part is -103.3 dBc/Hz
+at code 4, tt, with hold high, and the total of -90.3 dBc/Hz meets the stretch row (noise bench,
+sign-off run, extracted core). With hold low the figures above still hold. The MX sinks now set
+the total (design note 'Core bias devices in the phase noise').
