@@ -445,16 +445,24 @@ def cycle_mean(time, signal, edges):
     return integrate(np.interp(points, time, signal), points) / (edges[-1] - edges[0])
 
 
-def carrier_point(path, control):
-    """Whole-cycle mean of a control node and the carrier frequency over the closing span, or None if the tank dies."""
+def closing_edges(path):
+    """Waves and the tank's rising edges over the closing span, or None if the tank dies."""
     waves = read_waves(path)
     time = column(waves, "time")
     tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
     holds, _, _ = oscillation(time, tank)
     if not holds:
         return None
-    edges = crossings(time, tank, 0.0, start=time[-1] - SLOPE_SPAN_NS * 1e-9)
-    return cycle_mean(time, column(waves, control), edges), frequency(edges)
+    return waves, crossings(time, tank, 0.0, start=time[-1] - SLOPE_SPAN_NS * 1e-9)
+
+
+def carrier_point(path, control):
+    """Whole-cycle mean of a control node and the carrier frequency over the closing span, or None if the tank dies."""
+    found = closing_edges(path)
+    if found is None:
+        return None
+    waves, edges = found
+    return cycle_mean(column(waves, "time"), column(waves, control), edges), frequency(edges)
 
 
 def frequency_slope(base, stepped):
@@ -652,13 +660,8 @@ def device_term(current_density, current_slope, offset_hz=OFFSET_HZ):
 
 
 def carrier_frequency(path):
-    waves = read_waves(path)
-    time = column(waves, "time")
-    tank = column(waves, "v(xdut.tp)") - column(waves, "v(xdut.tn)")
-    holds, _, _ = oscillation(time, tank)
-    if not holds:
-        return None
-    return frequency(crossings(time, tank, 0.0, start=time[-1] - SLOPE_SPAN_NS * 1e-9))
+    found = closing_edges(path)
+    return None if found is None else frequency(found[1])
 
 
 # Core bias groups: name, drain node, unit count and step in noise_op.txt
