@@ -270,16 +270,17 @@ Verification
      - Run
    * - CI on a fresh clone, 8 cores
      - under 30 minutes
-     - CIWALL
+     - 37.0 minutes (2222 s), missed (pending ci_time_budget); spec phase 2030 s, faults 124 s
      - closing CI run
    * - Longest single process
      - under 10 minutes
-     - 9.7 minutes (one corner of the model bench, eight processes) in the timed sign-off run
-     - timed sign-off run
+     - 9.7 minutes (one corner of the model bench, eight processes) in the timed sign-off run,
+       12.5 minutes in the closing CI run, missed (pending ci_time_budget)
+     - timed sign-off run and closing CI run
    * - Fault phase of the macro's sign-off
      - about 2 minutes
-     - 93 s in the timed sign-off run
-     - timed sign-off run
+     - 93 s in the timed sign-off run, 124 s in the closing CI run
+     - timed sign-off run and closing CI run
 
 Band search
 -----------

@@ -346,4 +346,7 @@ the runs that show them.
      - costs the CI aim
      - The DAC fault is aimed at the project row model_agreement_tt, and the model bench deals
        its 40 points out to four ngspice processes.
-     - The timed sign-off run: fault phase 86 s, longest process 6.2 minutes (Design plan, Verification). The closing CI run on a fresh clone took 1553 s (25.9 minutes), its fault phase 93 s.
+     - The timed sign-off run of the first release's repairs: fault phase 86 s, longest process
+       6.2 minutes, and CI on a fresh clone 1553 s (25.9 minutes). With the quiet-bias release
+       CI on a fresh clone took 2222 s (37.0 minutes), its fault phase 124 s, so the aim is
+       missed again (pending ci_time_budget, Design plan, Verification).
