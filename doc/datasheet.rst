@@ -30,6 +30,11 @@ vctrl          0 V to vdd                   frequency rises with vctrl
 Load           100 fF per side on outp/outn 15 fF of wire is inside the macro
 ============== ============================ ==========================================
 
+The range holds at the sign-off corners and at five of the six crossing corners (document
+'Crossing corners', section Results). At fast devices, 1.62 V and 85 C with res and cap high,
+code 15 at vctrl = vdd reaches 1168.3 MHz, 2.6% short of 1.2 GHz (``make crossings``,
+extracted core); at 1.98 V the same corner reaches 1204.2 MHz.
+
 Ports
 -----
 

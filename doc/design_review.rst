@@ -350,3 +350,8 @@ the runs that show them.
        6.2 minutes, and CI on a fresh clone 1553 s (25.9 minutes). With the quiet-bias release
        CI on a fresh clone took 2222 s (37.0 minutes), its fault phase 124 s, so the aim is
        missed again (pending ci_time_budget, Design plan, Verification).
+   * - DR32
+     - Code 15 at vctrl = vdd reaches 1168.3 MHz at ff, 1.62 V, 85 C, res and cap high.
+     - misses f_top at a crossing
+     - None kept after three recorded attempts; listed.
+     - Crossing row f_top_fast_hot_low_supply and its design note.

@@ -91,7 +91,9 @@ moved the start-up figures by at most 1.4 ns in a check at ss_cold.
 
 The phase-noise estimate with the quiet-bias hold mode is given below with every part (design notes on quiet bias and on the core bias devices). The sign-off table prints "on the schematic" for the macro rows because four of the macro's blocks
 are schematics; the run's notes show the core extracted. What is still missed, and why, is in
-`signoff/pending`, which `make test` prints. The budgets behind the design are in
+`signoff/pending`, which `make test` prints. One crossing corner misses the top of the range:
+at fast devices, 1.62 V, 85 C and res and cap high, code 15 at vctrl = vdd reaches 1168.3 MHz
+(`make crossings`, extracted core). The budgets behind the design are in
 `doc/design_plan.rst`, the frequency plan of the first release in `doc/frequency_plan.rst`, the
 crossing corners in `doc/crossings.rst`, the ports and operating conditions in
 `doc/datasheet.rst`, the design review in `doc/design_review.rst` and the design notes in
