@@ -26,7 +26,9 @@ Quantity       Range                        Note
 vdd            1.62 V to 1.98 V             one domain, vss = 0
 Temperature    -40 C to 85 C
 vres           vdd                          the datasheet condition for every figure
-vctrl          0 V to vdd                   frequency rises with vctrl
+vctrl          0 V to vdd                   frequency rises with vctrl; drive it from
+                                            a node with at least 2 pF to vss at the
+                                            pin (see Ports)
 Load           100 fF per side on outp/outn 15 fF of wire is inside the macro
 ============== ============================ ==========================================
 
@@ -53,7 +55,13 @@ code[3:0]   input, CMOS    Band code, code[0] is the LSB. A higher code gives a 
 vctrl       input, analog  Fine tuning. You must settle vctrl at vdd/2 before you assert the
                            search's start, and hold it there until done rises, because the
                            search matches the band at that voltage and nothing in the macro
-                           drives vctrl.
+                           drives vctrl. Drive vctrl from a node with at least 2 pF to vss at
+                           the pin, such as the loop filter's last capacitor. The tank couples
+                           its second harmonic into vctrl through the varactor wells, and
+                           through 1 kohm with no capacitor at the pin the overlap of bands 0
+                           and 1 at ss_hot is 19.0%, under the specification's 20%; with 2 pF
+                           behind the same 1 kohm it is 29.5% (band bench deck run for 200 ns
+                           and read over its last 10 ns, extracted core).
 vres        input, analog  Gate of the two active resistors. Tie it to vdd.
 outp, outn  output         Buffered differential output, rated into 100 fF per side
 div         output, CMOS   outp divided by 8
@@ -112,8 +120,10 @@ Use the mode in this order:
    cases (project row startup_hold).
 2. Run the band search with hold low. done falls at start and rises 16 reference cycles after
    the last code write, so hold can follow done directly.
-3. Raise hold, or let done raise it. Cf holds the bias of the chosen code. The switch's charge
-   moves vq by at most 94 uV (bias_filter bench, every corner), which is under 0.05% of f.
+3. Raise hold, or let done raise it. Cf holds the bias of the chosen code. At code 0 the
+   switch's charge moves vq by at most 94 uV (bias_filter bench, every corner). The step grows
+   with the code and exceeds 94 uV at higher codes at the hot corners, so the frequency step
+   can exceed 0.05% of f.
 4. Change code only with hold low. A code change with hold high settles with the Rf Cf time
    constant of about 4.6 us, so the frequency needs about 25 us to reach the new band.
 
@@ -249,6 +259,9 @@ ss_cold   4.5          0.0004
 ff_cold   4.5          0.0001
 ff_hot    473          0.06
 ========= ============ =========================
+
+The table was taken before the bias filter was added. The filter adds leakage, so at ss_hot
+and ff_hot the current is higher than the table shows.
 
 The tank nodes still settle 2 us after the fall, so the figures move by about 2 nA from one
 0.5 us span to the next. While en is low the varactor gates rest at vdd, and at the next enable

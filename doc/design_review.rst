@@ -355,3 +355,9 @@ the runs that show them.
      - misses f_top at a crossing
      - None kept after three recorded attempts; listed.
      - Crossing row f_top_fast_hot_low_supply and its design note.
+   * - DR33
+     - The datasheet left the vctrl source open, gave the code-0 vq step for every code, and
+       kept a pre-filter en-low current table.
+     - misleads a user
+     - Datasheet and quiet-bias note corrected.
+     - Datasheet: Ports; Quiet-bias hold mode; Supply current with en low.

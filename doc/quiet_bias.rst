@@ -87,7 +87,8 @@ vq step as the bypass opens (uV)  3       24      -33     -87     94
 ================================= ======= ======= ======= ======= =======
 
 Code 0 gives the lowest vq, so Cf is smallest there. The vq step decays through Rf with Rf Cf.
-At every corner run here it stays within 122 uV, which moves f by 0.05% near 900 MHz.
+At code 0 it stays within 122 uV at every corner run here, which moves f by 0.05% near
+900 MHz. The step grows with the code, and the bench does not run the higher codes.
 
 Start-up from en to 90% of the final buffer swing, in ns (``signoff sim signoff/plavix.toml
 startup --corner tt,ss_hot,ss_cold,ff_cold``, with ``--at code=0 --at vctrl_frac=0``, ``--at
@@ -140,4 +141,5 @@ Attempts
    104.3 ns, but the vq step reached -311 uV at ss_cold and -551 uV at ff_cold.
 3. The same bypass with a 4 um dummy and the DAC follower with its inverters gave 70.7 ns at
    ss_cold, code 0, but a vq step of -172 uV at ff_cold and 169 uV at ff_hot. The smaller
-   bypass and dummy above keep the step within 122 uV and cost 10.6 ns of start-up there.
+   bypass and dummy above keep the step within 122 uV at code 0 and cost 10.6 ns of start-up
+   there.
