@@ -122,8 +122,9 @@ Use the mode in this order:
    the last code write, so hold can follow done directly.
 3. Raise hold, or let done raise it. Cf holds the bias of the chosen code. At code 0 the
    switch's charge moves vq by at most 94 uV (bias_filter bench, every corner). The step grows
-   with the code and exceeds 94 uV at higher codes at the hot corners, so the frequency step
-   can exceed 0.05% of f.
+   with the code: at ff_hot it is 195 uV at code 4, 262 uV at code 8 and 357 uV at code 15,
+   and at ss_hot 94 uV at code 4 and 218 uV at code 15 (the same bench at those codes,
+   schematic), so the frequency step can exceed 0.05% of f.
 4. Change code only with hold low. A code change with hold high settles with the Rf Cf time
    constant of about 4.6 us, so the frequency needs about 25 us to reach the new band.
 

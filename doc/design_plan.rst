@@ -234,9 +234,9 @@ through its own frequency sensitivity (ngspice has no periodic noise analysis). 
      - bias_filter bench, schematic, project rows hold_qualify and hold_release
    * - Step of vq when hold rises
      - at most 122 uV (0.05% of f)
-     - 94 uV worst (ff_hot) at code 0; the step grows with the code, and higher codes are
-       not run
-     - bias_filter bench, schematic, code 0
+     - 94 uV worst at code 0 (ff_hot), missed above it: 195 uV at code 4 and 357 uV at
+       code 15 (ff_hot)
+     - bias_filter bench, schematic
 
 Layout
 ------

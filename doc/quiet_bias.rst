@@ -88,7 +88,9 @@ vq step as the bypass opens (uV)  3       24      -33     -87     94
 
 Code 0 gives the lowest vq, so Cf is smallest there. The vq step decays through Rf with Rf Cf.
 At code 0 it stays within 122 uV at every corner run here, which moves f by 0.05% near
-900 MHz. The step grows with the code, and the bench does not run the higher codes.
+900 MHz. The step grows with the code: 357 uV at code 15, ff_hot, and 218 uV at code 15, ss_hot
+(``signoff sim benches/datasheet.toml bias_filter --corner ff_hot --at code=0,4,8,15`` and the
+same at ss_hot in ``signoff/plavix.toml``).
 
 Start-up from en to 90% of the final buffer swing, in ns (``signoff sim signoff/plavix.toml
 startup --corner tt,ss_hot,ss_cold,ff_cold``, with ``--at code=0 --at vctrl_frac=0``, ``--at
