@@ -254,21 +254,20 @@ tt,ss_hot,ss_cold,ff_cold,ff_hot``, code 15, vctrl = vdd/2, extracted core). ff_
 ========= ============ =========================
 Corner    Current (nA) div while en is low (mV)
 ========= ============ =========================
-tt        7.6          0.002
-ss_hot    13.6         0.003
-ss_cold   4.5          0.0004
-ff_cold   4.5          0.0001
-ff_hot    473          0.06
+tt        8.4          0.0006
+ss_hot    16.0         0.002
+ss_cold   4.5          0.001
+ff_cold   4.7          0.0004
+ff_hot    586          0.06
 ========= ============ =========================
 
-The table was taken before the bias filter was added. The filter adds leakage, so at ss_hot
-and ff_hot the current is higher than the table shows.
+The figures include the leakage of the bias filter.
 
 The tank nodes still settle 2 us after the fall, so the figures move by about 2 nA from one
 0.5 us span to the next. While en is low the varactor gates rest at vdd, and at the next enable
 they fall to their bias in about 30 ns, which kicks the tank's common mode and gives the start-up
 a larger seed than the 1 mV of the benches. The design note 'Supply current with en low' gives
-the cause, the fix and the share of each block.
+the cause, the fix and the share of each block before the bias filter.
 
 Model
 -----
