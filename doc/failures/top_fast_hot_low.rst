@@ -16,7 +16,8 @@ Cause
 
 The figures in this section and under Attempts 1 and 2 come from copies of the band bench's run
 deck (extracted core, read over 30 ns to 40 ns as the band bench reads) with one thing changed
-at a time. They are 1 MHz to 2 MHz under the sign-off deck's figure, because the kick differs.
+at a time. Their frequency, read from the zero crossings of outp - outn, is about 1 MHz under
+the band bench's own measure of the same deck.
 
 ========================================================= ==========
 Code 15, vctrl = vdd, 85 C, res and cap high               f (MHz)
