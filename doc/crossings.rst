@@ -42,7 +42,7 @@ Running
 
 Run ``make crossings``. It builds the netlists and the core layout, then runs
 ``signoff run crossings/crossings.toml`` on two cores into ``build/crossings/signoff``, with
-the console output in ``build/crossings/signoff.log``. The run takes about 15 minutes. It ends
+the console output in ``build/crossings/signoff.log``. The run takes about 18 minutes. It ends
 in SIGNOFF OPEN, because one case misses and is listed in ``signoff/pending``
 (crossings:spec:f_top_fast_hot_low_supply); the target fails on any other miss.
 
