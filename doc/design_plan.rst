@@ -271,7 +271,7 @@ Verification
      - Run
    * - CI on a fresh clone, 8 cores
      - under 30 minutes
-     - 37.0 minutes (2222 s), missed (pending ci_time_budget); spec phase 2030 s, faults 124 s
+     - 41.2 minutes (2469 s), missed (pending ci_time_budget); spec phase 2219 s, faults 160 s
      - closing CI run
    * - Longest single process
      - under 10 minutes
