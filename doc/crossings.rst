@@ -55,10 +55,10 @@ core in those three benches is extracted.
 Results
 -------
 
-Every figure below is from one run of ``make crossings`` on the released
-circuit (the weak-inversion reference, the varactor bias footers, the core's electromigration
-arrays, 10 fF of tank wire per side and the bias filter), with the extracted core in the band,
-buffer and startup benches and schematics elsewhere. It ended in SIGNOFF OPEN: every case is
+Every figure below is from one run of ``make crossings`` on the released circuit (the
+weak-inversion reference, the varactor bias footers, the core's electromigration arrays, 10 fF
+of tank wire per side and the bias filter), with the extracted core in the band, buffer and
+startup benches and schematics elsewhere. It ended in SIGNOFF OPEN: every case is
 met but code 15 at ff_hot_lv_rhigh, which is listed.
 
 ============== ======= =============== =============================== ================= =============== ======
@@ -109,13 +109,9 @@ whole macro    startup ff_cold_rhigh   start-up, code 15, vctrl = vdd  at most 2
 whole macro    startup ff_hot_rhigh    start-up, code 15, vctrl = vdd  at most 200 ns    36.4 ns         met
 ============== ======= =============== =============================== ================= =============== ======
 
-The top at ff_hot_lv_rhigh misses by 2.6%. The reference current follows R1, which is at its
-high corner; the band DAC's copies and the active resistor on vres lose drive at 1.62 V; and
-fast devices lower the top against slow ones. f(0, 0) at ff_cold and the band 0 to 1 overlap
-at ss_hot leave no room to raise the top alone, and the one design that met the case left more
-start-up samples without a growth figure, so the case is listed after three recorded attempts
-(design note 'Top of the range at fast, hot and low supply'). ff_hot_rhigh, the same case at
-1.98 V, is the thinnest case that is met.
+The top at ff_hot_lv_rhigh misses by 2.6% and is listed after three recorded attempts; the
+design note 'Top of the range at fast, hot and low supply' gives the cause and the attempts.
+ff_hot_rhigh, the same case at 1.98 V, is the thinnest case that is met.
 
 What was not run
 ----------------
