@@ -271,7 +271,8 @@ Verification
      - Run
    * - CI on a fresh clone, 8 cores
      - under 30 minutes
-     - 41.2 minutes (2469 s), missed (pending ci_time_budget); spec phase 2219 s, faults 160 s
+     - 41.2 and 55.5 minutes (2469 s and 3332 s, the same circuit), missed (pending
+       ci_time_budget); spec phase 2219 s and 2897 s, faults 160 s and 313 s
      - closing CI run
    * - Longest single process
      - under 10 minutes

@@ -348,8 +348,8 @@ the runs that show them.
        its 40 points out to four ngspice processes.
      - The timed sign-off run of the first release's repairs: fault phase 86 s, longest process
        6.2 minutes, and CI on a fresh clone 1553 s (25.9 minutes). With the quiet-bias release
-       CI on a fresh clone took 2222 s (37.0 minutes), its fault phase 124 s, and the latest
-       2469 s (41.2 minutes), so the aim is missed again (pending ci_time_budget, Design plan,
+       CI on a fresh clone took 2222 s (37.0 minutes), its fault phase 124 s, and the two runs of
+       the next release 2469 s and 3332 s (41.2 and 55.5 minutes), so the aim is missed again (pending ci_time_budget, Design plan,
        Verification).
    * - DR32
      - Code 15 at vctrl = vdd reaches 1168.3 MHz at ff, 1.62 V, 85 C, res and cap high.
