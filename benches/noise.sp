@@ -4,6 +4,10 @@ Plavix phase noise, Leeson estimate from .noise
 .param en_start=1 en_ns=0 en_off_ns=1e9 hold=1
 .include drive.inc
 
+* ngspice 45 runs no .noise with the KLU solver that the sign-off options choose, so this deck
+* keeps Sparse 1.3 for all of its runs
+.option sparse
+
 * Differential test current across the tank, from tp through the source into tn
 * It kicks the transient with a 1 ns pulse and is the AC input of the impedance and noise runs.
 iprobe xdut.tp xdut.tn dc 0 ac 1 pulse(0 1m 0.2n 0.1n 0.1n 1n 1)

@@ -362,3 +362,9 @@ the runs that show them.
      - misleads a user
      - Datasheet and quiet-bias note corrected.
      - Datasheet: Ports; Quiet-bias hold mode; Supply current with en low.
+   * - DR34
+     - The model bench's 32 ngspice processes starve the flow and noise runs past their 15- and
+       20-minute time-outs.
+     - fails CI
+     - KLU, four model processes a corner, signoff's own 30-minute time-outs.
+     - Design note 'Sign-off runs timed out on a loaded machine'; CI.

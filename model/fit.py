@@ -27,8 +27,10 @@ RUN_NS = 40
 # 20 ps steps halve the run time and read 0.17% low at 1.44 GHz against the band bench's 10 ps
 STEP_PS = 20
 VS_RANGE = (0.1, 1.0)
-# ngspice processes a corner, one thread each
-PROCESSES = 8
+# ngspice processes a corner, one thread each. Sign-off counts the bench as one core and runs its
+# four corners side by side, so four a corner (16 in all) leave the one-thread runs beside them a
+# share of the machine; eight a corner (32) starved them past their time-outs
+PROCESSES = 4
 NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs", "km", "kd", "m2")
 
 
