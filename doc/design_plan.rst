@@ -271,18 +271,17 @@ Verification
      - Run
    * - CI on a fresh clone, 8 cores
      - under 30 minutes
-     - 41.2 and 55.5 minutes (2469 s and 3332 s, the same circuit), missed (pending
-       ci_time_budget); spec phase 2219 s and 2897 s, faults 160 s and 313 s
-     - closing CI run
+     - 35.7 minutes (2142 s; spec phase 1836 s), missed (pending ci_time_budget)
+     - CI on a fresh clone with KLU and four model processes a corner
    * - Longest single process
      - under 10 minutes
-     - 9.7 minutes (one corner of the model bench, eight processes) in the timed sign-off run,
-       12.5 minutes in the closing CI run, missed (pending ci_time_budget)
-     - timed sign-off run and closing CI run
+     - 11.0 minutes (the noise bench, and the model bench at ff_cold), missed (pending
+       ci_time_budget)
+     - the same CI run
    * - Fault phase of the macro's sign-off
      - about 2 minutes
-     - 93 s in the timed sign-off run, 124 s in the closing CI run
-     - timed sign-off run and closing CI run
+     - 209 s, over (pending ci_time_budget); 93 s in the timed sign-off run
+     - the same CI run
 
 Band search
 -----------

@@ -30,3 +30,8 @@ Fix, in three parts, none of which changes a bench's resolution or a row:
   20 for the noise and model benches) are gone. They judged no figure; they made a row's result
   hang on the machine's speed. The budget for the longest process stays in the design plan and
   on the pending list (ci_time_budget).
+
+CI on a fresh clone with the three parts passed in 2142 s (spec phase 1836 s, faults 209 s).
+All 234 values of its sign-off table were made, and all but the two above equal those of the
+passing CI run before the change. Its longest runs were the noise bench and the model bench at
+ff_cold, 11.0 minutes each, and the flow 7.9 minutes.
