@@ -339,15 +339,10 @@ this run the start-up bench's time step went from 10 ps to 20 ps. That halves it
 growth rate by 0.02%. The planted DAC fault reruns only the model bench at tt for the row
 model_agreement_tt.
 
-The sign-off configuration now runs ngspice's KLU solver (the noise deck keeps Sparse 1.3, which
-its ``.noise`` runs need) and the model bench four ngspice processes a corner in place of eight.
-At tt, with nothing else running, the model bench took 17.2 CPU-minutes with KLU and four
-processes, 19.4 with KLU and eight and 24.9 with Sparse and eight (``signoff sim
-signoff/plavix.toml model --corner tt``), with the same figures each time. A whole sign-off run
-with KLU and eight processes a corner (spec phase 3350 s, faults 190 s, 443 CPU-minutes) gave
-226 of the 228 values of the 3332 s CI run of the same circuit unchanged and two within 0.09%,
-but lost the flow and noise rows to the 15- and 20-minute time-outs that the configuration then
-set: the model's 32 processes left a one-thread run beside them about a fifth of a core. Every bench now has
-signoff's own 30-minute time-out (design note 'Sign-off runs timed out on a loaded machine').
-The datasheet, crossing and leaf configurations keep Sparse 1.3, with which their figures were
-made.
+The sign-off configuration runs ngspice's KLU solver (the noise deck keeps Sparse 1.3, which its
+``.noise`` runs need), and the model bench runs four ngspice processes a corner. At tt, with
+nothing else running, the model bench takes 17.2 CPU-minutes (``signoff sim signoff/plavix.toml
+model --corner tt``, schematic blocks around the extracted core). Every bench has signoff's own
+30-minute time-out. Why, and what the change moved: design note 'Sign-off runs timed out on a
+loaded machine'. The datasheet, crossing and leaf configurations keep Sparse 1.3, with which
+their figures were made.

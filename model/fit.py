@@ -29,7 +29,7 @@ STEP_PS = 20
 VS_RANGE = (0.1, 1.0)
 # ngspice processes a corner, one thread each. Sign-off counts the bench as one core and runs its
 # four corners side by side, so four a corner (16 in all) leave the one-thread runs beside them a
-# share of the machine; eight a corner (32) starved them past their time-outs
+# share of the machine, which eight a corner (32) did not
 PROCESSES = 4
 NAMES = ("f0_mhz", "a1", "a2", "kv", "m0", "m1", "v0", "vs", "km", "kd", "m2")
 
